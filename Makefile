@@ -1,0 +1,58 @@
+# Roctane: netlists, layouts and checks of the proving block sdm2
+SHELL := bash
+PYTHON ?= python3
+PDK ?= sky130A
+export PDK
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CELLS := ota_fc
+BENCHES := ota_dc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TB_NETLISTS := $(BENCHES:%=build/tb/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists gds test pytest signoff gain-check clean check-env
+
+all: netlists gds
+
+check-env:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$$PDK_ROOT/$(PDK)" || { echo "no kit at $$PDK_ROOT/$(PDK)"; exit 1; }
+	@mkdir -p "$$HOME/.xschem"
+
+netlists: $(NETLISTS) $(TB_NETLISTS)
+
+# cells: LVS form, one .subckt a file
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | check-env
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
+
+# testbenches: simulation form, cells included
+build/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sch xschem/*.sym) | check-env
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py layout/primitives/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) $< build/netlist/$*.spice $@
+
+gain-check: build/tb/ota_dc.spice
+	$(PYTHON) -m roctane.bench.ota_gain $<
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p build
+	signoff run signoff/sdm2.toml 2>&1 | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "the sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan's review found the cases below. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with that cover's status. "In place" means the test or run exists in
+this repository and runs in CI; otherwise the row names the step of the plan that brings it and the
+``signoff/pending`` row that holds it open.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - 1
+     - Mid-rail switches of nfet_01v8 and pfet_01v8 reach 860 kOhm at ss, -40 C, 1.62 V.
+     - serious
+     - Mid-rail switches are LVT; virtual-ground switches are NMOS; step two sweeps Ron at twelve points.
+     - The CMFB switches of ``ota_fc`` are LVT transmission gates (in place). Ron sweep test: step two.
+       ``int1_settle`` and ``mod_tran`` at the -40 C, 1.62 V points: steps five and six.
+   * - 2
+     - Flicker noise was missing from the budget and the loop; an NMOS pair of 10/0.5 gave 39 uV in band.
+     - serious
+     - 12 uV in-band limit on the first OTA; PMOS input pair with long folding sinks; the SNDR bench injects
+       the .noise spectrum.
+     - ``ota_dc`` prints ``noise_uv`` (.noise, 10 Hz to 10 kHz) at every corner point after extraction
+       (in place). The loop case with the small NMOS pair: step one. SNDR bench: step seven.
+   * - 3
+     - A DC-gain bench without a DC loop rails the output under mismatch, so a good OTA fails
+       ``dc_gain_mc``.
+     - serious
+     - Testbench-only servos: a differential integrator onto the inputs and a common-mode integrator onto
+       ``vcmfb``; gain read at 10 Hz.
+     - ``ota_dc`` over 40 samples prints the nulled output and the input offset (in place);
+       ``tests/test_ota_gain.py`` holds ac, slow transient and formula within 1 dB (in place).
+   * - 4
+     - The kT/C formula and the static .noise case differ by exactly 2.
+     - serious
+     - Two phase terms, each checked by its own .noise case.
+     - kT/C test and ``ktc_factor_two``: step two (``roctane:step2:ktc_noise``).
+   * - 5
+     - Free-running bitstreams part within a few hundred cycles and cannot tell a broken circuit.
+     - serious
+     - One-step comparison loaded from the transistor samples; Verilog-A second simulation of SNDR.
+     - Step seven (``roctane:check:one_step``, ``roctane:check:verilog_a_sndr``).
+   * - 6
+     - With k1 = k2 = 0.5 the integrators need more swing than a folded cascode gives at 1.62 V.
+     - serious
+     - Full scale stated; k1, k2 near 0.25; output swing in step two; settling step centred.
+     - ``ota_dc`` prints ``gain_db`` at both ends of the plus and minus 0.3 V swing at every point, 1.62 V
+       included (in place). Clipped-loop test: step one.
+   * - 7
+     - A doubled first integrating capacitor cannot fail SNDR.
+     - serious
+     - The fault is planted in the second integrator.
+     - Step seven (``roctane:faults:double_int_cap``).
+   * - 8
+     - Sizing the OTA "for the specification and no further" weakens it for a fault.
+     - serious
+     - Ordinary margin; slewing counted; a fault the honest design does not catch stays listed.
+     - ``ota_fc`` is sized with margin (doc/ota_fc.md). ``int1_settle`` and the fault: step five.
+   * - 9
+     - CI did not close on 2 cores.
+     - serious
+     - Fewer ngspice starts, runs counted in the budget.
+     - A timed ``.ci/run`` at every review; the first figure is in the closing note of the OTA issue.
+   * - 10
+     - An open-loop PSRR bench integrates the offset to a rail.
+     - moderate
+     - Quasi-static sensitivity of a reset sampled stage.
+     - Step six or seven (``psrr`` is a stretch row, not built).
+   * - 11
+     - One seed and a peak over the sweep make SNDR arbitrary by 1 to 2 dB.
+     - moderate
+     - 2^17 points, four seeds averaged.
+     - Step one (spread under 0.3 dB).
+   * - 12
+     - Switch on-resistance was never sized or measured.
+     - moderate
+     - Step three sizes switches; the SNDR bench reads Ron from the extracted ``sc_int1``.
+     - Steps three and seven.
+   * - 13
+     - OTA sizes were held in two places.
+     - moderate
+     - Sizes live only in the schematic; the layout reads them from the netlist.
+     - ``tests/test_ota_fc_layout.py`` compares schematic and GDS sizes (in place). Design record: step two.
+   * - 14
+     - The SNDR command per run was too slow.
+     - moderate
+     - One ngspice session, loop vectorised.
+     - Step seven.
+   * - 15
+     - A command bench names one cell only.
+     - not taken
+     - ``cell`` takes a list.
+     - None needed.
+   * - 16
+     - Later work on the pending list blocks the first release.
+     - not taken
+     - The release waits for the whole specification.
+     - ``signoff/pending`` holds the later rows.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - R1
+     - A comparator that decides late at ss, -40 C, 1.62 V passes every row, because no bench runs the
+       comparator in the loop at that point.
+     - serious
+     - The one-step comparison runs on the ``mod_tran`` waveforms at all twelve points and fails a DAC
+       decision valid less than 180 ns before phi2 ends.
+     - Not built yet: ``roctane:review2:comparator_timing``.
+   * - R2
+     - With ``vcmi`` = 0.25 V the summing node dips to about -0.18 V on the largest step, so the off
+       virtual-ground switch leaks at ff, 125 C, a loss that grows with the input.
+     - serious
+     - ``vcmi`` raised to 0.45 V, which the LVT input pair allows, so the same dip ends above vss. The
+       integrator bench must still check the final step's linearity at several levels at ff, 125 C.
+     - Not built yet: ``roctane:review2:summing_node_below_vss``.
+   * - R3
+     - The input common mode moves the OTA input one for one, and no range was stated; a sensor at 0.75 V
+       starved the planned pfet_01v8 pair.
+     - serious
+     - Range measured and stated: 0.35 V to 0.8 V at the OTA input, 0.55 V to 1.0 V at the block input
+       (doc/ota_fc.md).
+     - ``ota_dc`` runs at the range ends (doc/ota_fc.md, in place as a recorded run).
+       ``int1_settle`` at both ends: ``roctane:review2:input_cm_range``.

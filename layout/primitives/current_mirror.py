@@ -1,0 +1,50 @@
+import re
+
+from layout.primitives.component import cached, um_text
+from layout.primitives.mosfet import check_device, draw_row, unit_row
+
+
+def spread(counts):
+    """Interleaves devices so that each is spread evenly along the sequence."""
+    placed = {device: 0 for device in counts}
+    sequence = []
+    for _ in range(sum(counts.values())):
+        device = min((d for d in counts if placed[d] < counts[d]), key=lambda d: ((placed[d] + 0.5) / counts[d], list(counts).index(d)))
+        placed[device] += 1
+        sequence.append(device)
+    return sequence
+
+
+def current_mirror(layout, kind, l, finger_w, fingers, dummies=True):
+    """Interdigitated mirror of devices of one kind and l, with a shared source and a
+    common gate. fingers gives the finger count of each device, e.g. {"ref": 2, "out": 4};
+    each finger is finger_w wide.
+
+    Fingers pair up around their drains and the pairs are spread symmetrically about the
+    centre. A device with an odd count takes one end of the row, so at most two may have
+    one. Ports: g (met1, above the row), s (met1, below), d_<device> (met2).
+    """
+    if len(fingers) < 2:
+        raise ValueError("a mirror needs at least two devices")
+    for device, count in fingers.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", device):
+            raise ValueError(f"device name {device!r} must be lower case letters, digits and _")
+        if not isinstance(count, int) or count < 1:
+            raise ValueError(f"device {device} has {count!r} fingers; give a whole number, at least 1")
+    finger, l_nm = check_device(kind, finger_w, l, 1)
+    odd = [device for device, count in fingers.items() if count % 2]
+    if len(odd) > 2:
+        raise ValueError(f"devices {', '.join(odd)} have odd finger counts; a shared-source row has room for two, one at each end")
+    ends = (odd + [None, None])[:2]
+    units = {device: (count - (device in odd)) // 2 for device, count in fingers.items()}
+    half = spread({device: units[device] // 2 for device in fingers if units[device] >= 2})
+    middle = [device for device in fingers if units[device] % 2]
+    gates, regions = unit_row(half + middle + half[::-1], lambda device: "g", tuple(ends), dummies)
+
+    counts = "_".join(f"{device}{count}" for device, count in fingers.items())
+    name = f"cm_{kind}_wf{um_text(finger_w)}_l{um_text(l)}_{counts}{'_dum' if dummies else ''}"
+
+    def build(drawing, component):
+        draw_row(drawing, component, kind, finger, l_nm, gates, regions)
+
+    return cached(layout, name, build)

@@ -1,0 +1,1 @@
+"""Sizing tool for switched-capacitor delta-sigma modulators on SKY130."""

@@ -1,0 +1,67 @@
+"""Run a netlisted testbench at one corner point outside sign-off and print its figures."""
+import argparse
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
+
+
+def set_params(deck, overrides):
+    """Append .param lines after the deck's own, so the later definition wins in ngspice."""
+    if not overrides:
+        return deck
+    lines = [f".param {name}={value}" for name, value in overrides.items()]
+    position = deck.lower().find(".control")
+    if position < 0:
+        raise SpiceError("the deck has no .control section")
+    return deck[:position] + "\n".join(lines) + "\n" + deck[position:]
+
+
+def parse_overrides(items):
+    overrides = {}
+    for item in items:
+        match = re.fullmatch(r"([A-Za-z_]\w*)=(\S+)", item)
+        if not match:
+            raise SpiceError(f"--param takes NAME=VALUE, not '{item}'")
+        overrides[match.group(1)] = match.group(2)
+    return overrides
+
+
+def run(deck_path, process, temp, vdd, overrides, folder=None):
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise SpiceError(f"deck not found: {deck_path}")
+    lines = strip_models(deck_path.read_text()).splitlines()
+    text = "\n".join(lines[:1] + corner_header(process, temp, vdd).splitlines() + lines[1:])
+    text = set_params(text, overrides)
+    with tempfile.TemporaryDirectory() as scratch:
+        return figures(run_deck(text, folder or scratch))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
+    args = parser.parse_args(argv)
+    try:
+        found = run(args.deck, args.process, args.temp, args.vdd, parse_overrides(args.param))
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not found:
+        print("error: the deck printed no figure", file=sys.stderr)
+        return 1
+    print(f"{Path(args.deck).stem} at {args.process}, {args.temp:g} C, {args.vdd:g} V"
+          + "".join(f", {item}" for item in args.param))
+    for name, values in found.items():
+        print(f"  {name} = " + " ".join(f"{value:.4g}" for value in values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

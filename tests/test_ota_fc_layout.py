@@ -1,0 +1,161 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import tech
+from layout.netlist import NetlistError, read_sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "cells" / "ota_fc.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import ota_fc  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The netlist that xschem writes from the schematic, in a folder of its own."""
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH, so the schematic cannot be netlisted")
+    folder = tmp_path_factory.mktemp("netlist")
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    command = [
+        "xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
+        "--tcl", "set top_subckt 1; set lvs_netlist 1; set undo_type memory",
+        "-o", str(folder), "-N", "ota_fc.spice", "xschem/ota_fc.sch",
+    ]
+    run = subprocess.run(command, cwd=ROOT, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
+    path = folder / "ota_fc.spice"
+    if run.returncode or not path.is_file():
+        pytest.fail(f"xschem did not write the netlist (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
+    return path
+
+
+@pytest.fixture(scope="module")
+def gds(netlist, tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "ota_fc.gds"
+    run = subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def drawn_devices(layout):
+    """Gates (width, length in um) of each named transistor and capm area of each named capacitor."""
+    top = layout.top_cell()
+    assert top.name == "ota_fc"
+    gates = defaultdict(list)
+    capm = {}
+    for instance in top.each_inst():
+        names = instance.property(ota_fc.DEVICE_PROPERTY)
+        if names is None:
+            continue
+        cell = instance.cell
+
+        def region(layer):
+            return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+
+        area = region("capm").area() * layout.dbu**2
+        if area:
+            capm[names] = capm.get(names, 0.0) + area
+            continue
+        # gates in the cell's own axes, where poly runs upright, in drawing order
+        boxes = sorted((p.bbox() for p in (region("poly") & region("diff")).each()), key=lambda box: box.left)
+        words = names.split()
+        owners = words * len(boxes) if len(words) == 1 else words
+        assert len(owners) == len(boxes), f"{names}: {len(boxes)} gates drawn"
+        for owner, box in zip(owners, boxes):
+            if owner != "-":
+                gates[owner].append((box.height() * layout.dbu, box.width() * layout.dbu))
+    return gates, capm
+
+
+def test_sizes_in_gds_match_netlist(netlist, gds):
+    sizes = read_sizes(netlist)
+    gates, capm = drawn_devices(gds)
+    transistors = {name for name, device in sizes.items() if not device.is_capacitor}
+    capacitors = set(sizes) - transistors
+    assert len(transistors) == 37 and len(capacitors) == 4
+    assert set(gates) == transistors
+    assert set(capm) == capacitors
+    for name in transistors:
+        device = sizes[name]
+        drawn = gates[name]
+        assert len(drawn) == device.nf, name
+        assert sum(width for width, _ in drawn) == pytest.approx(device.w, rel=0.01), name
+        assert all(length == pytest.approx(device.l, rel=0.01) for _, length in drawn), name
+    for name in capacitors:
+        assert capm[name] == pytest.approx(sizes[name].w * sizes[name].l, rel=0.01), name
+
+
+def test_every_port_labelled_in_top_cell(gds):
+    top = gds.top_cell()
+    texts = set()
+    for layer, purpose in tech.LABELS.values():
+        for shape in top.shapes(gds.layer(layer, purpose)).each():
+            texts.add(shape.text.string)
+    assert texts == set(ota_fc.PORTS)
+
+
+@pytest.mark.parametrize("missing", ["XMINB", "XMPSA", "XMS3P", "XCSN"])
+def test_netlist_without_an_instance_refused(netlist, tmp_path, missing):
+    lines = [line for line in netlist.read_text().splitlines() if not line.startswith(missing + " ")]
+    short = tmp_path / "ota_fc.spice"
+    short.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NetlistError, match=f"instance {missing} is missing"):
+        ota_fc.build(read_sizes(short))
+
+
+def test_script_reports_missing_instance(netlist, tmp_path):
+    lines = [line for line in netlist.read_text().splitlines() if not line.startswith("XMB5 ")]
+    short = tmp_path / "ota_fc.spice"
+    short.write_text("\n".join(lines) + "\n")
+    run = subprocess.run([sys.executable, str(SCRIPT), str(short), str(tmp_path / "ota_fc.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert "instance XMB5 is missing" in run.stderr
+    assert not (tmp_path / "ota_fc.gds").exists()
+
+
+def resized(netlist, folder, name, factor):
+    """A copy of the netlist with the W of one instance scaled."""
+    text, count = re.subn(rf"^({name} .* W=)([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:g}", netlist.read_text(), flags=re.M)
+    assert count == 1
+    path = folder / "ota_fc.spice"
+    path.write_text(text)
+    return path
+
+
+def test_unequal_pair_refused(netlist, tmp_path):
+    with pytest.raises(NetlistError, match="XMINA and XMINB differ"):
+        ota_fc.build(read_sizes(resized(netlist, tmp_path, "XMINB", 0.5)))
+
+
+@pytest.mark.parametrize("name", ["XMB1", "XMB8"])
+def test_mirror_row_needs_one_finger_width(netlist, tmp_path, name):
+    with pytest.raises(NetlistError, match=rf"XMB1, XMB2, XMB6, XMB8 share one row .*{name} 5\.0/8\.0"):
+        ota_fc.build(read_sizes(resized(netlist, tmp_path, name, 1.25)))
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (" m=1", " m=2", "XMB5 .* has m = 2; ota_fc draws m = 1 only"),
+        ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__pfet_01v8 ", "XMB5 .* is a pfet_01v8; ota_fc draws it as a nfet_01v8"),
+    ],
+)
+def test_device_it_cannot_draw_refused(netlist, tmp_path, old, new, message):
+    lines = netlist.read_text().splitlines()
+    lines = [line.replace(old, new) if line.startswith("XMB5 ") else line for line in lines]
+    changed = tmp_path / "ota_fc.spice"
+    changed.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NetlistError, match=message):
+        ota_fc.build(read_sizes(changed))

@@ -1,0 +1,49 @@
+import pytest
+
+from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
+
+
+def test_figures_in_print_and_meas_forms():
+    output = "gain_db             =  7.2e+01\nugf_mhz = 2.0e+01\nvod_max = 1.0e-01 at= 6.2e-02\n"
+    assert figures(output) == {"gain_db": [72.0], "ugf_mhz": [20.0], "vod_max": [0.1]}
+
+
+def test_figures_keeps_repeats_in_order():
+    assert figures("gain_db = 70\ngain_db = 66\ngain_db = 65.5\n")["gain_db"] == [70, 66, 65.5]
+
+
+def test_figures_drops_garbled_value():
+    assert "gain_db" not in figures("gain_db = seventy\n")
+
+
+def test_unknown_corner_refused():
+    with pytest.raises(SpiceError, match="nokit"):
+        corner_header("nokit", 27, 1.8)
+
+
+def test_header_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        corner_header("tt", 27, 1.8)
+
+
+def test_strip_models_keeps_the_rest():
+    deck = "* title\n.lib /kit/sky130.lib.spice tt\nr1 a 0 1k\n  .LIB other ff\n.end"
+    assert strip_models(deck) == "* title\nr1 a 0 1k\n.end"
+
+
+def test_run_deck_prints_a_figure(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert figures(run_deck(deck, tmp_path))["half"] == [pytest.approx(0.5)]
+
+
+def test_run_deck_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nmeas op x find v(nowhere)\nprint nonesuch\n.endc\n.end\n"
+    with pytest.raises(SpiceError):
+        run_deck(deck, tmp_path)
+
+
+def test_run_deck_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        run_deck("* x\n.end\n", tmp_path)

@@ -1,0 +1,56 @@
+# Roctane
+
+Roctane is a Python sizing tool for switched-capacitor delta-sigma modulators on the SKY130 1.8 V devices. It is
+proved on one modulator, `sdm2` (second order, 1 bit, feedforward, fs = 2.56 MHz, OSR 128), which we size, draw
+with our own klayout.db generators, extract and sign off. The requirements are in the specification and the
+architecture note of the project; doc/ holds our design notes and the review table.
+
+So far the repository carries the first central cell, the folded-cascode OTA `ota_fc`, from schematic through
+layout, extraction and sign-off. What is not built yet is listed in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+    make          # the main job on the embedded default target: netlists and GDS of every cell, into build/
+    make test     # every test, then `signoff run signoff/sdm2.toml`
+
+`.ci/run` installs the Python packages (`pip install -e ".[test]"`) and calls `make test`. `PDK_ROOT` must point
+at the open_pdks install that holds `sky130A`.
+
+## Tools
+
+| Tool | Version | Use |
+|---|---|---|
+| ngspice | 45 | every simulation, with the kit's `libs.tech/combined` models |
+| xschem | 3.4 | schematics, symbols and testbenches, netlisted in batch by make |
+| KLayout | 0.30, Python module klayout.db | layout generators in `layout/` |
+| Magic | 8.3 | extraction, run by the sign-off command |
+| netgen | 1.5 | LVS, run by the sign-off command |
+| OpenVAF | OpenVAF-reloaded | the Verilog-A model (a later step) |
+| Python | 3.11, with pytest | the `roctane` package and its tests |
+| `signoff` | as installed | the project's sign-off (`signoff help`) |
+
+Every package that the specification names is served on this machine as named.
+
+Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which CI prints at the end of each run.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `roctane/` | the Python package: ngspice runner (`spice/`), bench helpers (`bench/`) |
+| `xschem/` | cell schematics and symbols, testbenches under `xschem/tb/`, the project's `xschemrc` |
+| `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one script a cell), `netlist.py` (size reader) |
+| `signoff/` | `sdm2.toml`, the locked `sdm2.limits.toml`, `pending` |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest suites; `cases/` holds inputs we wrote, `fixtures/` files from elsewhere, `faults/` planted faults |
+| `build/` | everything make builds; never committed |
+
+## Useful targets
+
+| Target | Does |
+|---|---|
+| `make netlists` | xschem netlists of the cells (LVS form) and of the testbenches |
+| `make gds` | `build/gds/CELL.gds` from `layout/cells/CELL.py`, sizes read from the cell's netlist |
+| `make gain-check` | `ota_fc` DC gain three ways at tt, 27 C, 1.8 V: ac, slow transient, operating-point formula |
+| `make signoff` | `signoff run signoff/sdm2.toml` alone |

@@ -1,0 +1,106 @@
+# ota_fc: folded-cascode OTA, hand sizing
+
+`ota_fc` is the OTA of both integrators. It is a fully differential folded cascode with a PMOS input pair and
+switched-capacitor common-mode feedback, sized by hand here. Step three of the tool will size it again from gm/ID
+tables. The device sizes live only in `xschem/ota_fc.sch`; this note quotes a few of them and names the
+operating-point figures it used.
+
+## Ports
+
+| Port | Use |
+|---|---|
+| `vdd`, `vss` | supply, 1.62 V to 1.98 V |
+| `inp`, `inn` | inputs; common mode 0.35 V to 0.8 V (nominal `vcmi` = 0.45 V) |
+| `outp`, `outn` | outputs; common mode 0.9 V, swing 0.6 V to 1.2 V a side |
+| `ibias` | 5 uA reference current into a diode-connected nfet_01v8 |
+| `vcm` | output common-mode reference, 0.9 V |
+| `vcmfb` | CMFB control node, brought out so that a testbench can drive it |
+| `phi1`, `phi1b`, `phi2`, `phi2b` | non-overlapping CMFB phases and their complements |
+
+The gain is positive from `inp - inn` to `outp - outn`.
+
+## Circuit
+
+- Input pair: pfet_01v8_lvt, each in the pair's own nwell tied to the tail. At ss, -40 C and 1.62 V the
+  pfet_01v8 pair needs about 1.18 V of gate-source voltage, which leaves under 0.2 V for the tail at an input
+  common mode of 0.25 V. The LVT pair needs about 0.75 V there.
+- Tail: 40 uA, half from a pfet_01v8 on `vbp` and half from a short pfet_01v8 on `vcmfb`. The CMFB acts on the
+  tail because tail noise reaches both halves alike and drops out of the differential output, so the controlled
+  device can be small (12/1) and load `vcmfb` lightly.
+- Folding sinks: nfet_01v8 of L = 8 um, 40 uA each. Top current sources: pfet_01v8 of L = 4 um, 20 uA each.
+  Both are long for flicker noise and wide for headroom.
+- Cascodes: nfet_01v8 (L = 1) and pfet_01v8 (L = 0.5), biased by diode-connected devices from `vbp` and `ibias`.
+- CMFB: two 7 x 7 um MIM capacitors from the outputs to `vcmfb`, two 5 x 5 um MIM capacitors switched between
+  (`vcm`, `vcmref`) in phi1 and (output, `vcmfb`) in phi2. `vcmref` is a replica diode of the controlled tail
+  device at a quarter of its current, so `vcmfb` sits at `vcmref` when the output common mode equals `vcm`.
+  The switches are minimum transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, because `vcm`, `vcmref` and
+  the outputs are mid-rail nodes.
+
+## Hand calculation
+
+The numbers below are at tt, 27 C, 1.8 V, with the operating point that
+`python3 -m roctane.bench.ota_gain build/tb/ota_dc.spice` prints (gm and gds of one half).
+
+Current. The core draws 40 uA (tail) plus 2 x 20 uA (top sources), the bias four branches of 5 uA including
+`ibias`. That is 100 uA; `ota_dc` prints `ota_idd_ua` = 105.4 at this point (the diode replicas run at a
+larger drain-source voltage than their mirrors).
+
+DC gain. The input device has gm = 283 uS (gm/ID = 14 at 20 uA). The fold node sees the sink and the input
+device, 1/(2.83 uS + 4.44 uS) = 138 kOhm. The NMOS cascode (gm + gmb = 472 uS, gds = 2.36 uS) raises it to
+(1 + 200) x 138 k + 0.42 M = 28.1 MOhm. The PMOS side is (1 + 163) x 318 k + 0.41 M = 52.5 MOhm. In parallel
+that is 18.3 MOhm, and the gain is 283 uS x 18.3 MOhm = 5200, or 74.3 dB.
+
+Closed-loop time constant. In the integrating phase the first integrator has Ci = 4 pF and Cs = 1 pF, and the
+summing node carries about 0.5 pF (input pair gate and switches). The feedback factor is
+4 / (4 + 1 + 0.5) = 0.73. The load is the series Ci with Cs + Cp (1.1 pF), the next stage's sampling capacitor
+and the CMFB capacitors, about 2.2 pF with the OTA's own drain capacitance. A 20 ns time constant needs
+gm = 2.2 pF / (0.73 x 20 ns) = 151 uS, a GBW of 10.9 MHz into 2.2 pF. The input device gives 283 uS, so
+tau = 10.6 ns. `ota_dc` loads each output with 2 pF and prints a unity-gain frequency of 20.6 MHz, which is
+283 uS over 2.19 pF.
+
+Slew rate. The tail current into the load, 40 uA / 2.2 pF = 18 V/us. The largest single step of the first
+integrator with k1 = 0.25 is 0.45 V differential, 0.225 V a side, which slews in 12.5 ns. Slewing plus
+6.9 time constants (0.1 %) is under 90 ns of the 180 ns phase.
+
+Swing. At 1.62 V and an output of 1.2 V the two PMOS devices share 0.42 V, and at 0.6 V the two NMOS devices
+share 0.6 V. The bias diodes put the fold nodes near 0.35 V and the top-source drains about 0.25 V below `vdd`.
+At the ends of the swing the cascodes sit within 0.05 V to 0.1 V of saturation at 125 C, which costs 6 to 7 dB
+of gain there.
+
+Noise. Flicker noise of the folding sinks dominates. Referred to the input, a sink contributes
+(gm_sink / gm_in)^2 times its own gate noise, which for a fixed W/L and current falls as 1/L^2, so the sinks
+have L = 8 um; the top sources follow the same rule at L = 4 um. `ota_dc` prints the in-band (10 Hz to 10 kHz)
+input noise from `.noise` as `noise_uv`: 8.4 uV at tt, 125 C, 1.62 V on the schematic, against the 12 uV that
+the noise budget gives the first OTA.
+
+## Cross-check of the gain
+
+`make gain-check` runs three methods on the schematic at tt, 27 C, 1.8 V: the ac gain at 10 Hz as `ota_dc`
+reads it, a 20 Hz sine of 20 uV around the nulled point (slow transient), and the formula above with the
+operating-point gm and gds. The test `tests/test_ota_gain.py` holds all three within 1 dB.
+
+| Method | Gain |
+|---|---|
+| ac at 10 Hz | 74.14 dB |
+| slow transient | 74.16 dB |
+| operating-point formula | 74.28 dB |
+
+## Input common-mode range
+
+`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process P --temp T --vdd V --param vcmi=X` runs `ota_dc`
+at another input common mode. At the low end the LVT pair leaves saturation when its drain (the fold node,
+about 0.35 V) comes within a threshold of its gate, which is worst at ff, 125 C. At the high end the tail runs
+out of headroom at ss, -40 C, 1.62 V.
+
+| Input common mode | ff, 125 C, 1.62 V | ss, -40 C, 1.62 V |
+|---|---|---|
+| 0.30 V | 64.6 / 59.0 dB | 73.9 / 72.5 dB |
+| 0.35 V | 68.0 / 62.2 dB | |
+| 0.60 V | 72.4 / 66.4 dB | 74.0 / 72.6 dB |
+| 0.80 V | | 74.1 / 72.7 dB |
+| 0.90 V | | run fails (no unity-gain crossing) |
+
+The figures are the gain at the output common mode and at the ends of the swing. The OTA input common mode range
+is therefore 0.35 V to 0.8 V. In the integrators it equals `vcmi` + 0.9 V minus the signal's common mode, so with
+`vcmi` = 0.45 V the modulator accepts an input common mode from 0.55 V to 1.0 V. The integrator bench must
+confirm this at both ends (see doc/design_review.rst).
