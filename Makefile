@@ -50,7 +50,7 @@ pytest: all
 signoff: all
 	@mkdir -p build
 	signoff run signoff/sdm2.toml 2>&1 | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0
-	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "the sign-off verdict is neither PASS nor OPEN"; exit 1; }
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "the sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
 test: pytest signoff
 
