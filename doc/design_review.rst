@@ -138,7 +138,76 @@ These cases were found by reading the plan. Each was checked against the design 
      - The input common mode moves the OTA input one for one, and no range was stated; a sensor at 0.75 V
        starved the planned pfet_01v8 pair.
      - serious
-     - Range measured and stated: 0.35 V to 0.8 V at the OTA input, 0.55 V to 1.0 V at the block input
-       (doc/ota_fc.md).
+     - Range measured and stated: 0.35 V to 0.6 V at the OTA input, 0.75 V to 1.0 V at the block input
+       (doc/ota_fc.md; the upper end was narrowed by A1 below).
      - ``ota_dc`` runs at the range ends (doc/ota_fc.md, in place as a recorded run).
        ``int1_settle`` at both ends: ``roctane:review2:input_cm_range``.
+
+Review of the first OTA's departures from the plan
+--------------------------------------------------
+
+``ota_fc`` departs from the plan in three ways: an LVT input pair, ``vcmi`` = 0.45 V, and a CMFB that acts on
+half of the tail with a replica reference ``vcmref``. One reviewer who had no part in the design hunted failures
+of these changes with short runs on the schematic; the extracted figures below come from later runs named in
+doc/ota_fc.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - A1
+     - The stated upper end of the OTA input common mode, 0.8 V, puts the tail node within 0.09 V of ``vdd``
+       at ss, -40 C, 1.62 V. The CMFB device then leaves saturation and the clocked output common mode falls
+       137 mV below 0.9 V, while ``ota_dc`` still reports full gain because its servo can drive ``vcmfb``
+       anywhere.
+     - serious
+     - Range narrowed to 0.35 V to 0.6 V at the OTA input (0.75 V to 1.0 V at the block input). ``ota_dc``
+       now prints ``cmfb_err_mv``, the output common-mode error that the clocked CMFB settles to.
+     - Extracted runs at both range ends at all twelve points (doc/ota_fc.md, recorded). ``int1_settle`` at
+       both ends: ``roctane:review2:input_cm_range``.
+   * - A2
+     - The ``vcmref`` replica left a systematic output common-mode error of -16 mV to -38 mV, and about
+       -52 mV with three sigma of mismatch at ss.
+     - moderate
+     - Replica narrowed from 3 um to 2 um, which centres the error over the corners.
+     - ``cmfb_err_mv`` in ``ota_dc`` at twelve points and 40 samples (in place, printed, not a row).
+       ``out_cm`` and ``out_cm_mc`` rows: steps five and six.
+   * - A3
+     - Start-up with arbitrary charge on the integrating capacitors can leave the summing-node common mode
+       above 0.8 V, where the virtual-ground NMOS switches barely conduct and the CMFB is out of range. The
+       margin to that point fell from about 0.55 V to 0.35 V. Not simulated.
+     - moderate
+     - The integrator gets a defined start (a reset at power-up or a common-mode switch on the summing node).
+     - ``roctane:review3:startup``.
+   * - A4
+     - At the high end of the block's input common mode (OTA input 0.35 V) the swing-end gain at ff, 125 C,
+       1.62 V has 2.2 dB of margin on the schematic.
+     - minor
+     - Quoted only from the extracted run: 62.4 dB there.
+     - Recorded run in doc/ota_fc.md.
+   * - A5
+     - The virtual-ground nfet_01v8 switch at 0.45 V measures 2.0 kOhm at ss, -40 C, 1.62 V, and 5.4 kOhm
+       at 0.61 V, where the first phi2 kick takes the summing node.
+     - minor
+     - Step three sizes these switches over 0.45 V plus the kick, or uses nfet_01v8_lvt.
+     - ``roctane:review3:virtual_ground_switch``.
+   * - A6
+     - The LVT pair has a larger offset: sigma 1.67 mV against 1.08 mV for pfet_01v8 of the same size.
+     - minor
+     - None; a DC offset does not reach the band of a 1-bit loop with an integrator in front.
+     - ``op_vos_mv`` over 40 samples in ``ota_dc`` (in place, printed).
+   * - A7
+     - The CMFB's switched capacitors load the outputs if the OTA's phi2 is the integrating phase.
+     - minor
+     - ``sc_int1`` refreshes the CMFB in the integrator's sampling phase.
+     - ``roctane:review3:cmfb_phase``.
+
+The reviewer found no failure in the flicker noise of the LVT pair (8.64 uV against 9.36 uV for pfet_01v8 at
+tt, 125 C, 1.62 V), in the stability and speed of the tail-side CMFB loop (unity gain 4.2 MHz to 7.1 MHz,
+phase margin at least 84 degrees), in its start-up from ``vcmfb`` at 0 V or 1.6 V (settled within 20 cycles at
+every point), or in the supply current.

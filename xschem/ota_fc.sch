@@ -151,7 +151,7 @@ C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1840 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB9
 L=1
-W=3
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

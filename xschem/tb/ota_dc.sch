@@ -101,7 +101,8 @@ C {code_shown.sym} 900 -240 0 0 {name=CONTROL only_toplevel=false value=".param 
 .nodeset v(vcs)=0 v(vsd)=0 v(outp)=0.9 v(outn)=0.9
 .control
 * GAIN AT THE COMMON MODE AND AT BOTH ENDS OF THE SWING
-* supply current (vdd, ibias drawn from it) and in-band input noise, 10 Hz to 10 kHz, at the common mode
+* at the common mode: supply current (vdd, ibias drawn from it), in-band input noise (10 Hz to 10 kHz), and
+* vcmfb - vcmref, the output common-mode error that the clocked CMFB settles to
 foreach target 0 0.6 -0.6
   alterparam vod_target = $target
   reset
@@ -112,7 +113,8 @@ foreach target 0 0.6 -0.6
   print op_vod_mv op_cm_v op_vos_mv
   if $target = 0
     let ota_idd_ua = -1e6*i(vdd)
-    print ota_idd_ua
+    let cmfb_err_mv = 1000*v(vcs)
+    print ota_idd_ua cmfb_err_mv
   end
   ac dec 20 1 1g
   let gain = v(outp,outn)/v(inp,inn)

@@ -10,7 +10,7 @@ operating-point figures it used.
 | Port | Use |
 |---|---|
 | `vdd`, `vss` | supply, 1.62 V to 1.98 V |
-| `inp`, `inn` | inputs; common mode 0.35 V to 0.8 V (nominal `vcmi` = 0.45 V) |
+| `inp`, `inn` | inputs; common mode 0.35 V to 0.6 V (nominal `vcmi` = 0.45 V) |
 | `outp`, `outn` | outputs; common mode 0.9 V, swing 0.6 V to 1.2 V a side |
 | `ibias` | 5 uA reference current into a diode-connected nfet_01v8 |
 | `vcm` | output common-mode reference, 0.9 V |
@@ -31,19 +31,22 @@ The gain is positive from `inp - inn` to `outp - outn`.
   Both are long for flicker noise and wide for headroom.
 - Cascodes: nfet_01v8 (L = 1) and pfet_01v8 (L = 0.5), biased by diode-connected devices from `vbp` and `ibias`.
 - CMFB: two 7 x 7 um MIM capacitors from the outputs to `vcmfb`, two 5 x 5 um MIM capacitors switched between
-  (`vcm`, `vcmref`) in phi1 and (output, `vcmfb`) in phi2. `vcmref` is a replica diode of the controlled tail
-  device at a quarter of its current, so `vcmfb` sits at `vcmref` when the output common mode equals `vcm`.
+  (`vcm`, `vcmref`) in phi1 and (output, `vcmfb`) in phi2. In steady state the output common mode sits at
+  `vcm` + (`vcmfb` - `vcmref`). `vcmref` comes from a diode-connected replica of the controlled tail device at
+  5 uA. The controlled device runs at a lower source-drain voltage than the replica and must also make up the
+  mirror errors of the core, so the replica is drawn narrower than the plain quarter (2 um instead of 3 um),
+  which centres the error over the corners. `ota_dc` prints that error as `cmfb_err_mv`.
   The switches are minimum transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, because `vcm`, `vcmref` and
-  the outputs are mid-rail nodes.
+  the outputs are mid-rail nodes. The CMFB should be refreshed in the integrator's sampling phase, so that its
+  capacitors do not load the outputs while they settle.
 
 ## Hand calculation
 
-The numbers below are at tt, 27 C, 1.8 V, with the operating point that
-`python3 -m roctane.bench.ota_gain build/tb/ota_dc.spice` prints (gm and gds of one half).
+The numbers below are at tt, 27 C, 1.8 V on the schematic, with the operating point (gm and gds of one half)
+of the run that `make gain-check` makes.
 
-Current. The core draws 40 uA (tail) plus 2 x 20 uA (top sources), the bias four branches of 5 uA including
-`ibias`. That is 100 uA; `ota_dc` prints `ota_idd_ua` = 105.4 at this point (the diode replicas run at a
-larger drain-source voltage than their mirrors).
+Current. The core draws 40 uA (tail) plus 2 x 20 uA (top sources), the bias five branches of 5 uA (`ibias`,
+`vbp`, `vbnc`, `vbpc`, `vcmref`). That is 105 uA; `ota_dc` prints `ota_idd_ua` = 105.4 at this point.
 
 DC gain. The input device has gm = 283 uS (gm/ID = 14 at 20 uA). The fold node sees the sink and the input
 device, 1/(2.83 uS + 4.44 uS) = 138 kOhm. The NMOS cascode (gm + gmb = 472 uS, gds = 2.36 uS) raises it to
@@ -70,8 +73,9 @@ of gain there.
 Noise. Flicker noise of the folding sinks dominates. Referred to the input, a sink contributes
 (gm_sink / gm_in)^2 times its own gate noise, which for a fixed W/L and current falls as 1/L^2, so the sinks
 have L = 8 um; the top sources follow the same rule at L = 4 um. `ota_dc` prints the in-band (10 Hz to 10 kHz)
-input noise from `.noise` as `noise_uv`: 8.4 uV at tt, 125 C, 1.62 V on the schematic, against the 12 uV that
-the noise budget gives the first OTA.
+input noise from `.noise` as `noise_uv`: 8.6 uV at tt, 125 C, 1.62 V on the schematic
+(`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process tt --temp 125 --vdd 1.62`), against the 12 uV
+that the noise budget gives the first OTA.
 
 ## Cross-check of the gain
 
@@ -82,25 +86,46 @@ operating-point gm and gds. The test `tests/test_ota_gain.py` holds all three wi
 | Method | Gain |
 |---|---|
 | ac at 10 Hz | 74.14 dB |
-| slow transient | 74.16 dB |
+| slow transient | 74.12 dB |
 | operating-point formula | 74.28 dB |
+
+## Figures after extraction
+
+`signoff run signoff/sdm2.toml` runs `ota_dc` on the extracted `ota_fc` (Magic, capacitance only) at the twelve
+corner points and over 40 mismatch samples at tt. The table gathers the figures that one such run on this
+schematic and layout printed into build/signoff/sdm2/spec/ota_dc/*/run.log:
+
+| Figure | Twelve points | 40 samples at tt |
+|---|---|---|
+| `gain_db` at the common mode | 71.4 dB to 74.7 dB | 73.3 dB to 74.6 dB |
+| `gain_db` at the ends of the swing | 65.5 dB (ff, 125 C, 1.62 V) to 73.9 dB | from 72.5 dB |
+| `ugf_mhz` with 2 pF a side | 17.6 to 27.7 | |
+| `pm_deg` | 80.4 to 81.8 | |
+| `noise_uv` | 7.0 to 8.6 | 7.8 to 8.0 |
+| `ota_idd_ua` | 107.4 to 111.9 | |
+| `cmfb_err_mv` | -22.5 to +9.9 | -17.1 to +4.3 (sigma 4.7) |
+| `op_vos_mv` | | -5.8 to +2.4 (sigma 1.67) |
+
+The input offset is larger than a pfet_01v8 pair of the same size would give (sigma 1.08 mV in the review's run),
+which does not matter in band for a 1-bit loop.
 
 ## Input common-mode range
 
-`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process P --temp T --vdd V --param vcmi=X` runs `ota_dc`
-at another input common mode. At the low end the LVT pair leaves saturation when its drain (the fold node,
-about 0.35 V) comes within a threshold of its gate, which is worst at ff, 125 C. At the high end the tail runs
-out of headroom at ss, -40 C, 1.62 V.
+`python3 -m roctane.bench.deck build/tb/ota_dc.spice --netlist build/extracted/ota_fc.spice --process P --temp T
+--vdd V --param vcmi=X` runs `ota_dc` on the extracted cell (`signoff extract signoff/sdm2.toml ota_fc`) at
+another input common mode. At the low end the LVT pair leaves saturation when its drain (the fold node, about
+0.35 V) comes within a threshold of its gate, which is worst at ff, 125 C. At the high end the tail node rises
+towards `vdd` and the CMFB device on it leaves saturation at ss, -40 C, 1.62 V; `ota_dc` alone would not show
+that, because its servo can drive `vcmfb` anywhere, so the range is judged by `cmfb_err_mv` as well.
 
-| Input common mode | ff, 125 C, 1.62 V | ss, -40 C, 1.62 V |
+| Input common mode | least `gain_db`, twelve points | `cmfb_err_mv`, twelve points |
 |---|---|---|
-| 0.30 V | 64.6 / 59.0 dB | 73.9 / 72.5 dB |
-| 0.35 V | 68.0 / 62.2 dB | |
-| 0.60 V | 72.4 / 66.4 dB | 74.0 / 72.6 dB |
-| 0.80 V | | 74.1 / 72.7 dB |
-| 0.90 V | | run fails (no unity-gain crossing) |
+| 0.35 V | 62.4 dB (ff, 125 C, 1.62 V) | -21.3 to +10.4 |
+| 0.60 V | 66.5 dB (ff, 125 C, 1.62 V) | -25.2 to +9.4 |
 
-The figures are the gain at the output common mode and at the ends of the swing. The OTA input common mode range
-is therefore 0.35 V to 0.8 V. In the integrators it equals `vcmi` + 0.9 V minus the signal's common mode, so with
-`vcmi` = 0.45 V the modulator accepts an input common mode from 0.55 V to 1.0 V. The integrator bench must
-confirm this at both ends (see doc/design_review.rst).
+On the schematic, an input common mode of 0.3 V gives 59.0 dB at ff, 125 C, 1.62 V. At 0.8 V the clocked CMFB
+leaves the output common mode 137 mV low at ss, -40 C, 1.62 V (review case A1 in doc/design_review.rst).
+
+The OTA input common-mode range is therefore 0.35 V to 0.6 V. In the integrators it equals `vcmi` + 0.9 V minus
+the signal's common mode, so with `vcmi` = 0.45 V the modulator accepts an input common mode from 0.75 V to
+1.0 V. The integrator bench must confirm this at both ends.
