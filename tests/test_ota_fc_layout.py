@@ -79,22 +79,51 @@ def drawn_devices(layout):
     return gates, capm
 
 
-def test_sizes_in_gds_match_netlist(netlist, gds):
-    sizes = read_sizes(netlist)
-    gates, capm = drawn_devices(gds)
+def size_mismatches(sizes, gates, capm, tolerance=0.01):
+    """Every disagreement between the netlist's sizes and the drawn gates and capm areas."""
+    problems = []
     transistors = {name for name, device in sizes.items() if not device.is_capacitor}
     capacitors = set(sizes) - transistors
-    assert len(transistors) == 37 and len(capacitors) == 4
-    assert set(gates) == transistors
-    assert set(capm) == capacitors
-    for name in transistors:
-        device = sizes[name]
-        drawn = gates[name]
-        assert len(drawn) == device.nf, name
-        assert sum(width for width, _ in drawn) == pytest.approx(device.w, rel=0.01), name
-        assert all(length == pytest.approx(device.l, rel=0.01) for _, length in drawn), name
-    for name in capacitors:
-        assert capm[name] == pytest.approx(sizes[name].w * sizes[name].l, rel=0.01), name
+    for name in sorted(transistors ^ set(gates)):
+        problems.append(f"{name}: in {'the netlist only' if name in transistors else 'the layout only'}")
+    for name in sorted(capacitors ^ set(capm)):
+        problems.append(f"{name}: in {'the netlist only' if name in capacitors else 'the layout only'}")
+    for name in sorted(transistors & set(gates)):
+        device, drawn = sizes[name], gates[name]
+        width = sum(w for w, _ in drawn)
+        if len(drawn) != device.nf:
+            problems.append(f"{name}: {len(drawn)} fingers drawn, nf = {device.nf}")
+        if abs(width - device.w) > tolerance * device.w:
+            problems.append(f"{name}: W {width:g} drawn, {device.w:g} in the netlist")
+        if any(abs(length - device.l) > tolerance * device.l for _, length in drawn):
+            problems.append(f"{name}: L differs from {device.l:g}")
+    for name in sorted(capacitors & set(capm)):
+        area = sizes[name].w * sizes[name].l
+        if abs(capm[name] - area) > tolerance * area:
+            problems.append(f"{name}: capm {capm[name]:g} um2 drawn, {area:g} in the netlist")
+    return problems
+
+
+def test_sizes_in_gds_match_netlist(netlist, gds):
+    sizes = read_sizes(netlist)
+    assert len(sizes) == 41
+    assert size_mismatches(sizes, *drawn_devices(gds)) == []
+
+
+@pytest.mark.parametrize("name, factor, caught", [
+    ("XMINA", 1.015, True), ("XMINA", 1.005, False), ("XMSB", 0.985, True), ("XCC1", 1.02, True),
+])
+def test_size_check_just_past_its_tolerance(netlist, gds, tmp_path, name, factor, caught):
+    sizes = read_sizes(resized(netlist, tmp_path, name, factor))
+    problems = size_mismatches(sizes, *drawn_devices(gds))
+    assert bool([p for p in problems if p.startswith(name)]) == caught, problems
+
+
+def test_size_check_names_a_device_on_one_side_only(netlist, gds, tmp_path):
+    lines = [line for line in netlist.read_text().splitlines() if not line.startswith("XMB7 ")]
+    short = tmp_path / "ota_fc.spice"
+    short.write_text("\n".join(lines) + "\n")
+    assert size_mismatches(read_sizes(short), *drawn_devices(gds)) == ["XMB7: in the layout only"]
 
 
 def test_every_port_labelled_in_top_cell(gds):

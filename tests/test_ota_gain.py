@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from roctane.bench.ota_gain import crosscheck, formula_gain_db, prepare
+from roctane.bench.ota_gain import TOLERANCE_DB, crosscheck, formula_gain_db, prepare, spread_db
 from roctane.spice import SpiceError
 
 DECK = Path(__file__).resolve().parents[1] / "build/tb/ota_dc.spice"
@@ -39,9 +39,24 @@ def test_missing_deck_fails(tmp_path):
         crosscheck(tmp_path / "ota_dc.spice")
 
 
+@pytest.mark.parametrize("order", [(74.0, 74.9, 74.2), (74.9, 74.2, 74.0), (74.2, 74.0, 74.9)])
+def test_spread_in_any_order(order):
+    result = dict(zip(("ac_db", "tran_db", "formula_db"), order))
+    assert spread_db(result) == pytest.approx(0.9)
+
+
+def test_spread_just_past_the_tolerance():
+    assert spread_db({"ac_db": 74.0, "tran_db": 75.01}) > TOLERANCE_DB
+    assert spread_db({"ac_db": 74.0, "tran_db": 74.99}) <= TOLERANCE_DB
+
+
+def test_spread_needs_two_methods():
+    with pytest.raises(SpiceError):
+        spread_db({"ac_db": 74.0})
+
+
 def test_three_ways_agree_within_one_db(tmp_path):
     assert DECK.is_file(), "build/tb/ota_dc.spice is missing; run make netlists"
     result = crosscheck(DECK, "tt", 27, 1.8, folder=tmp_path)
     assert result["ac_db"] > 60
-    assert abs(result["tran_db"] - result["ac_db"]) <= 1.0
-    assert abs(result["formula_db"] - result["ac_db"]) <= 1.0
+    assert spread_db(result) <= TOLERANCE_DB

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
 
+TOLERANCE_DB = 1.0
 SINE_HZ = 20
 SINE_AMPLITUDE = 20e-6
 # small-signal path of the folded cascode, one half: input, sink, cascodes, top source
@@ -94,6 +95,14 @@ def crosscheck(deck_path, process="tt", temp=27, vdd=1.8, folder=None):
     return {"ac_db": values["gain_ac_db"], "tran_db": tran_db, "formula_db": formula_gain_db(values)}
 
 
+def spread_db(result):
+    """Largest gap between any two of the methods."""
+    values = list(result.values())
+    if len(values) < 2:
+        raise SpiceError("the cross-check needs at least two methods")
+    return max(values) - min(values)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="netlisted ota_dc testbench")
@@ -109,9 +118,9 @@ def main(argv=None):
     print(f"gain at {args.process}, {args.temp:g} C, {args.vdd:g} V")
     for key, label in (("ac_db", "ac at 10 Hz"), ("tran_db", "slow transient"), ("formula_db", "op-point formula")):
         print(f"  {label:18s} {result[key]:7.2f} dB")
-    spread = max(result.values()) - min(result.values())
+    spread = spread_db(result)
     print(f"  spread             {spread:7.2f} dB")
-    return 0 if spread <= 1.0 else 1
+    return 0 if spread <= TOLERANCE_DB else 1
 
 
 if __name__ == "__main__":
