@@ -1,6 +1,6 @@
 import pytest
 
-from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
+from roctane.spice import SpiceError, at_corner, corner_header, figures, run_deck, strip_models
 
 
 def test_figures_in_print_and_meas_forms():
@@ -47,3 +47,11 @@ def test_run_deck_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not on PATH"):
         run_deck("* x\n.end\n", tmp_path)
+
+
+def test_at_corner_puts_the_header_after_the_title():
+    lines = at_corner("* tb\n.lib /kit/sky130.lib.spice tt\nr1 a 0 1k\n", "ss", -40, 1.62).splitlines()
+    assert lines[0] == "* tb" and lines[-1] == "r1 a 0 1k"
+    assert lines[1].startswith(".lib ") and lines[1].endswith(" ss")
+    assert lines[2:4] == [".temp -40", ".param vdd=1.62"]
+    assert sum(line.startswith(".lib") for line in lines) == 1

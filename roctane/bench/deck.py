@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
+from roctane.spice import SpiceError, at_corner, figures, run_deck
 
 
 def set_params(deck, overrides):
@@ -66,9 +66,7 @@ def run(deck_path, process, temp, vdd, overrides, folder=None, netlist=None):
     text = deck_path.read_text()
     if netlist:
         text = swap_cells(text, netlist)
-    lines = strip_models(text).splitlines()
-    text = "\n".join(lines[:1] + corner_header(process, temp, vdd).splitlines() + lines[1:])
-    text = set_params(text, overrides)
+    text = set_params(at_corner(text, process, temp, vdd), overrides)
     with tempfile.TemporaryDirectory() as scratch:
         return figures(run_deck(text, folder or scratch))
 

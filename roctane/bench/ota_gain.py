@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from roctane.spice import SpiceError, corner_header, figures, run_deck, strip_models
+from roctane.spice import SpiceError, at_corner, figures, run_deck
 
 TOLERANCE_DB = 1.0
 SINE_HZ = 20
@@ -47,8 +47,7 @@ def control_block():
     return "\n".join(lines)
 
 
-def prepare(deck, process, temp, vdd):
-    body = strip_models(deck)
+def prepare(body, process, temp, vdd):
     if not re.search(r"^VAC\s+vdm\s+vsd\s+dc 0 ac 1\s*$", body, re.M | re.I):
         raise SpiceError("ota_dc deck has no 'VAC vdm vsd dc 0 ac 1' line to drive")
     body = re.sub(r"^(VAC\s+vdm\s+vsd\s+dc 0 ac 1)\s*$", rf"\1 sin(0 {SINE_AMPLITUDE:g} {SINE_HZ:g})",
@@ -57,8 +56,7 @@ def prepare(deck, process, temp, vdd):
     if start < 0 or end < 0:
         raise SpiceError("ota_dc deck has no .control section")
     body = body[:start] + control_block() + body[end + len(".endc"):]
-    lines = body.splitlines()
-    return "\n".join(lines[:1] + corner_header(process, temp, vdd).splitlines() + lines[1:])
+    return at_corner(body, process, temp, vdd)
 
 
 def formula_gain_db(values):

@@ -33,6 +33,12 @@ def strip_models(deck):
     return "\n".join(line for line in deck.splitlines() if not line.lstrip().lower().startswith(".lib"))
 
 
+def at_corner(deck, process, temp, vdd):
+    """The deck without its own models, with the corner's models, temperature and supply after its title."""
+    lines = strip_models(deck).splitlines()
+    return "\n".join(lines[:1] + corner_header(process, temp, vdd).splitlines() + lines[1:])
+
+
 def run_deck(deck, folder, timeout=600):
     """Run one deck in batch mode, single-threaded, in its own folder; return the output."""
     if shutil.which("ngspice") is None:
