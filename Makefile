@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TB_NETLISTS := $(BENCHES:%=build/tb/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds test pytest signoff gain-check clean check-env
+.PHONY: all netlists gds test pytest signoff gain-check loop loop-speed loop-study clean check-env
 
 all: netlists gds
 
@@ -43,6 +43,21 @@ build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py 
 
 gain-check: build/tb/ota_dc.spice
 	$(PYTHON) -m roctane.bench.ota_gain $<
+
+# behavioural loop of the proving block: design record, speed, studies of doc/loop_study.md
+loop:
+	$(PYTHON) -m roctane.cli loop design/sdm2/target.toml
+
+loop-speed:
+	$(PYTHON) -m roctane.loop.speed
+
+loop-study:
+	@mkdir -p build/loop
+	for study in swings sensitivity capacitors seeds; do \
+		$(PYTHON) -m roctane.loop.study $$study --jobs $$(nproc) > build/loop/$$study.md || exit 1; \
+	done
+	$(PYTHON) -m roctane.loop.reference > build/loop/reference.md
+	$(PYTHON) -m roctane.loop.algebra > build/loop/algebra.txt
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

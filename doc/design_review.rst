@@ -30,7 +30,8 @@ Plan review
      - 12 uV in-band limit on the first OTA; PMOS input pair with long folding sinks; the SNDR bench injects
        the .noise spectrum.
      - ``ota_dc`` prints ``noise_uv`` (.noise, 10 Hz to 10 kHz) at every corner point after extraction
-       (in place). The loop case with the small NMOS pair: step one. SNDR bench: step seven.
+       (in place). The loop case with the small NMOS pair reports 79.5 dB
+       (``test_small_nmos_pair_fails_the_sndr_row``, in place). SNDR bench: step seven.
    * - 3
      - A DC-gain bench without a DC loop rails the output under mismatch, so a good OTA fails
        ``dc_gain_mc``.
@@ -54,12 +55,15 @@ Plan review
      - serious
      - Full scale stated; k1, k2 near 0.25; output swing in step two; settling step centred.
      - ``ota_dc`` prints ``gain_db`` at both ends of the plus and minus 0.3 V swing at every point, 1.62 V
-       included (in place). Clipped-loop test: step one.
+       included (in place). Clipped at 0.3 V a side, the loop at k1 = k2 = 0.25 keeps its peak within 0.5 dB
+       and at 0.5 loses over 30 dB (``test_scaled_gains_fit_the_swing``, ``test_unscaled_gains_clip``, in
+       place; doc/loop_study.md).
    * - 7
      - A doubled first integrating capacitor cannot fail SNDR.
      - serious
      - The fault is planted in the second integrator.
-     - Step seven (``roctane:faults:double_int_cap``).
+     - Loop predictions at five tones in doc/loop_study.md. The fault itself: step seven
+       (``roctane:faults:double_int_cap``).
    * - 8
      - Sizing the OTA "for the specification and no further" weakens it for a fault.
      - serious
@@ -79,7 +83,9 @@ Plan review
      - One seed and a peak over the sweep make SNDR arbitrary by 1 to 2 dB.
      - moderate
      - 2^17 points, four seeds averaged.
-     - Step one (spread under 0.3 dB).
+     - Not met: over eight sets of four seeds the planned loop's peak spreads 0.63 dB (sigma 0.21 dB).
+       ``test_peak_sndr_holds_from_one_seed_set_to_another`` is an expected failure, listed as
+       ``roctane:step1:seed_spread``.
    * - 12
      - Switch on-resistance was never sized or measured.
      - moderate

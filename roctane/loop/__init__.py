@@ -1,0 +1,1 @@
+"""Behavioural loop of switched-capacitor delta-sigma modulators."""

@@ -1,0 +1,301 @@
+"""Circuit models of the behavioural loop: integrator, quantizer, noise and clock, each error its own parameter."""
+import math
+from dataclasses import MISSING, dataclass, field, fields
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+BOLTZMANN = 1.380649e-23
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def quantity(unit, default=None, signed=False, positive=False, infinite=False):
+    """A model parameter with its unit; default None makes it required."""
+    metadata = {"unit": unit, "signed": signed, "positive": positive, "infinite": infinite}
+    if default is None:
+        return field(metadata=metadata)
+    return field(default=default, metadata=metadata)
+
+
+def check_parameters(model):
+    where = type(model).__name__
+    for item in fields(model):
+        if "unit" not in item.metadata:
+            continue
+        value = getattr(model, item.name)
+        label = f"{where}.{item.name} ({item.metadata['unit']})"
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise ParameterError(f"{label} must be a number, not {value!r}")
+        value = float(value)
+        if math.isnan(value) or (math.isinf(value) and not item.metadata["infinite"]):
+            raise ParameterError(f"{label} must be finite, not {value}")
+        if not item.metadata["signed"] and value < 0:
+            raise ParameterError(f"{label} must not be negative, not {value}")
+        if item.metadata["positive"] and value <= 0:
+            raise ParameterError(f"{label} must be positive, not {value}")
+
+
+def checked(name, unit, value, positive=False, infinite=False):
+    """A plain argument of a model function, refused as a model parameter would be."""
+    label = f"{name} ({unit})"
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ParameterError(f"{label} must be a number, not {value!r}")
+    value = float(value)
+    if math.isnan(value) or (math.isinf(value) and not infinite):
+        raise ParameterError(f"{label} must be finite, not {value}")
+    if value < 0 or (positive and value == 0):
+        raise ParameterError(f"{label} must be {'positive' if positive else 'non-negative'}, not {value}")
+    return value
+
+
+def from_mapping(cls, values, where=""):
+    """Build a model from a mapping (a TOML table), naming a missing or unknown key with its unit."""
+    where = where or cls.__name__
+    if not isinstance(values, dict):
+        raise ParameterError(f"{where}: expected a table, not {values!r}")
+    known = {item.name: item for item in fields(cls)}
+    for key in values:
+        if key not in known:
+            raise ParameterError(f"{where}: unknown parameter '{key}'")
+    for name, item in known.items():
+        if name not in values and item.default is MISSING and item.default_factory is MISSING:
+            raise ParameterError(f"{where}: parameter '{name}' ({item.metadata.get('unit', '')}) is missing")
+    return cls(**values)
+
+
+# INTEGRATOR
+
+@dataclass(frozen=True)
+class Settling:
+    """Two-pole integrator settling of the thesis, Appendix A, with the symbols of equation A.9."""
+    gm_s: float = quantity("S", positive=True)            # OTA effective transconductance, gm1
+    load_f: float = quantity("F")                          # CL1, load at the OTA output
+    switch_ohm: float = quantity("Ohm")                    # Rg1, switch resistance in the integrating path
+    phase_s: float = quantity("s", positive=True)          # integrating phase available for settling
+
+    def __post_init__(self):
+        check_parameters(self)
+
+
+@dataclass(frozen=True)
+class Integrator:
+    """One switched-capacitor integrator; every error defaults to off."""
+    ci_f: float = quantity("F", default=1e-12, positive=True)                   # integrating capacitor
+    dc_gain: float = quantity("V/V", default=math.inf, positive=True, infinite=True)
+    parasitic_f: float = quantity("F", default=0.0)                  # summing node, C' of A.9
+    slew_v_per_s: float = quantity("V/s", default=math.inf, positive=True, infinite=True)  # a side
+    swing_v: float = quantity("V", default=math.inf, positive=True, infinite=True)  # a side, clipped
+    distortion: tuple = (0.0, 0.0, 0.0, 0.0)   # a0..a3 of equation 3.14, in 1/V, 1/V^2, 1/V^3, 1/V^4
+    injection_v: float = quantity("V", default=0.0, signed=True)                 # a side, each cycle
+    injection_mismatch: float = quantity("1", default=0.0)                       # relative sigma between sides
+    noise_sampling_v2: float = quantity("V^2", default=0.0)    # a side, input-referred, sampling phase
+    noise_integrating_v2: float = quantity("V^2", default=0.0)  # a side, input-referred, integrating phase
+    ota_noise: object = None          # NoiseSpectrum, differential and input-referred
+    settling: object = None           # Settling
+
+    def __post_init__(self):
+        check_parameters(self)
+        if len(self.distortion) != 4 or not all(math.isfinite(float(a)) for a in self.distortion):
+            raise ParameterError(f"Integrator.distortion (1/V^k) needs four finite coefficients, not {self.distortion!r}")
+        if self.ota_noise is not None and not isinstance(self.ota_noise, NoiseSpectrum):
+            raise ParameterError("Integrator.ota_noise must be a NoiseSpectrum")
+        if self.settling is not None and not isinstance(self.settling, Settling):
+            raise ParameterError("Integrator.settling must be a Settling")
+
+
+def leak(dc_gain, gain_total, parasitic_ratio):
+    """Pole and branch-gain factor of an integrator whose OTA has a finite DC gain (charge conservation)."""
+    dc_gain = checked("dc_gain", "V/V", dc_gain, positive=True, infinite=True)
+    gain_total = checked("gain_total", "1", gain_total)
+    parasitic_ratio = checked("parasitic_ratio", "1", parasitic_ratio)
+    if math.isinf(dc_gain):
+        return 1.0, 1.0
+    held = 1 + (1 + parasitic_ratio) / dc_gain
+    moved = 1 + (1 + gain_total + parasitic_ratio) / dc_gain
+    return held / moved, 1 / moved
+
+
+def time_constants(gm, c_load, c_input, c_int, c_sample, r_switch):
+    """The two settling time constants from the roots of the denominator A.9 (thesis, Appendix A)."""
+    gm = checked("gm", "S", gm, positive=True)
+    c_int = checked("c_int", "F", c_int, positive=True)
+    c_load, c_input, c_sample = (checked(name, "F", value) for name, value in
+                                 (("c_load", c_load), ("c_input", c_input), ("c_sample", c_sample)))
+    r_switch = checked("r_switch", "Ohm", r_switch)
+    tau_switch = r_switch * c_sample
+    second = (c_load * c_int + c_int * c_input + c_load * c_input) * tau_switch
+    first = (c_load * c_input + c_load * c_sample + c_int * gm * tau_switch + c_int * c_input
+             + c_load * c_int + c_int * c_sample)
+    zeroth = c_int * gm
+    if second == 0:
+        return first / zeroth, 0.0
+    roots = np.roots([second, first, zeroth])
+    # a complex pair settles with the envelope of its real part
+    taus = sorted((1 / -root.real for root in roots), reverse=True)
+    if min(taus) <= 0:
+        raise ParameterError(f"A.9 has a root in the right half plane: {roots}")
+    return taus[0], taus[1]
+
+
+def settling_error(phase, tau1, tau2):
+    """Fraction of a step not yet settled after the phase, equation 3.19 (sum of both exponentials)."""
+    phase = checked("phase", "s", phase)
+    tau1, tau2 = checked("tau1", "s", tau1), checked("tau2", "s", tau2)
+    error = sum(math.exp(-phase / tau) for tau in (tau1, tau2) if tau > 0)
+    return min(error, 1.0)
+
+
+def distortion_coefficients(hd2, hd3, hd4, hd5, amplitude):
+    """a0..a3 of equation 3.14 from harmonic ratios measured with a sine of the given amplitude (3.15 to 3.18).
+
+    The printed 3.17 and 3.18 carry HD2; the fourth and fifth harmonics of V^4 and V^5 give HD4 and HD5.
+    """
+    amplitude = checked("distortion amplitude", "V", amplitude, positive=True)
+    for name, ratio in (("hd2", hd2), ("hd3", hd3), ("hd4", hd4), ("hd5", hd5)):
+        if not math.isfinite(ratio):
+            raise ParameterError(f"{name} (1) must be finite, not {ratio}")
+    return (2 * hd2 / amplitude, 4 * hd3 / amplitude ** 2, 8 * hd4 / amplitude ** 3, 16 * hd5 / amplitude ** 4)
+
+
+# CHARGE INJECTION
+
+@dataclass(frozen=True)
+class Switch:
+    """The switch before the integrator for the charge-injection model, equations 3.22 to 3.25."""
+    width_m: float = quantity("m", positive=True)
+    length_m: float = quantity("m", positive=True)
+    mobility_m2_per_vs: float = quantity("m^2/(V s)", positive=True)
+    cox_f_per_m2: float = quantity("F/m^2", positive=True)
+    gate_on_v: float = quantity("V", positive=True)
+    threshold_v: float = quantity("V", positive=True)      # effective threshold VTE
+    fall_s: float = quantity("s", positive=True)
+
+    def __post_init__(self):
+        check_parameters(self)
+        if self.threshold_v >= self.gate_on_v:
+            raise ParameterError("Switch.threshold_v (V) must be below gate_on_v: the switch never conducts")
+
+
+def charge_injection(switch, c_sample, c_int):
+    """Error voltage on the integrating capacitor each time the switch opens (equations 3.22 to 3.25)."""
+    if not isinstance(switch, Switch):
+        raise ParameterError("charge injection needs a Switch")
+    c_sample = checked("c_sample", "F", c_sample, positive=True)
+    c_int = checked("c_int", "F", c_int, positive=True)
+    beta = switch.width_m / switch.length_m * switch.mobility_m2_per_vs * switch.cox_f_per_m2
+    slope = 0.8 * switch.gate_on_v / switch.fall_s
+    c_gate = switch.width_m * switch.length_m * switch.cox_f_per_m2
+    b = (switch.gate_on_v - switch.threshold_v) * math.sqrt(beta / (slope * c_int))
+    ratio = c_int / c_sample
+
+    def slope_of(t, v):
+        return (t - b) * ((1 + ratio) * v + 2 * t * ratio) - 1
+
+    solution = solve_ivp(slope_of, (0.0, b), [0.0], rtol=1e-9, atol=1e-12)
+    if not solution.success:
+        raise ParameterError(f"charge injection: equation 3.25 did not integrate: {solution.message}")
+    normalised = solution.y[0, -1]
+    return normalised * c_gate / 2 * math.sqrt(slope / (beta * c_int))
+
+
+# NOISE
+
+def ktc(capacitance, temperature_k):
+    """kT/C in V^2 of one capacitor, one side, one phase."""
+    capacitance = checked("kT/C capacitance", "F", capacitance, positive=True)
+    temperature_k = checked("kT/C temperature", "K", temperature_k, positive=True)
+    return BOLTZMANN * temperature_k / capacitance
+
+
+@dataclass(frozen=True)
+class NoiseSpectrum:
+    """One-sided input-referred noise density in V^2/Hz, white or given at frequencies (log-log interpolated)."""
+    frequencies_hz: tuple
+    density_v2_per_hz: tuple
+
+    def __post_init__(self):
+        f = np.asarray(self.frequencies_hz, dtype=float)
+        s = np.asarray(self.density_v2_per_hz, dtype=float)
+        if f.ndim != 1 or f.shape != s.shape or f.size == 0:
+            raise ParameterError("NoiseSpectrum: frequencies (Hz) and densities (V^2/Hz) must be equal, non-empty lists")
+        if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+            raise ParameterError("NoiseSpectrum: frequencies (Hz) and densities (V^2/Hz) must be finite")
+        if np.any(f <= 0) or np.any(s < 0) or np.any(np.diff(f) <= 0):
+            raise ParameterError("NoiseSpectrum: frequencies (Hz) must be positive and increasing, densities not negative")
+
+    @classmethod
+    def white(cls, density_v2_per_hz):
+        return cls((1.0,), (density_v2_per_hz,))
+
+    @classmethod
+    def flicker(cls, white_v2_per_hz, corner_hz, low_hz=1.0, high_hz=1e9, points=9):
+        """White density with a 1/f rise below the corner."""
+        f = np.logspace(math.log10(low_hz), math.log10(high_hz), points * 9)
+        return cls(tuple(f), tuple(white_v2_per_hz * (1 + corner_hz / f)))
+
+    def density(self, frequencies):
+        f = np.asarray(self.frequencies_hz, dtype=float)
+        s = np.asarray(self.density_v2_per_hz, dtype=float)
+        if f.size == 1:
+            return np.full(np.shape(frequencies), s[0])
+        positive = np.maximum(s, 1e-300)
+        return np.exp(np.interp(np.log(frequencies), np.log(f), np.log(positive)))
+
+    def in_band_rms(self, low_hz, high_hz, points=4096):
+        low_hz = checked("low edge", "Hz", low_hz, positive=True)
+        high_hz = checked("high edge", "Hz", high_hz, positive=True)
+        if not high_hz > low_hz:
+            raise ParameterError(f"the band's high edge {high_hz} Hz must be above its low edge {low_hz} Hz")
+        f = np.geomspace(low_hz, high_hz, points)
+        return math.sqrt(np.trapezoid(self.density(f), f))
+
+
+def shaped_noise(spectrum, fs, n_points, generator):
+    """A record whose one-sided density is the spectrum's on the FFT grid (DC set to zero)."""
+    if not isinstance(spectrum, NoiseSpectrum):
+        raise ParameterError("shaped noise needs a NoiseSpectrum")
+    fs = checked("fs", "Hz", fs, positive=True)
+    if not isinstance(n_points, int) or n_points < 2 or n_points % 2:
+        raise ParameterError(f"shaped noise needs an even count of samples, not {n_points}")
+    white = generator.standard_normal(n_points)
+    bins = np.fft.rfft(white)
+    frequencies = np.arange(bins.size) * fs / n_points
+    scale = np.zeros(bins.size)
+    # unit-variance white noise has a one-sided density of 2/fs
+    scale[1:] = np.sqrt(spectrum.density(frequencies[1:]) * fs / 2)
+    return np.fft.irfft(bins * scale, n=n_points)
+
+
+# QUANTIZER AND LOOP
+
+@dataclass(frozen=True)
+class Quantizer:
+    offset_v: float = quantity("V", default=0.0, signed=True)      # at the quantizer input, after the sum
+    hysteresis_v: float = quantity("V", default=0.0)               # full width
+
+    def __post_init__(self):
+        check_parameters(self)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Loop-level settings and errors shared by the integrators."""
+    fs_hz: float = quantity("Hz", default=2.56e6, positive=True)
+    vref_v: float = quantity("V", default=0.9, positive=True)     # differential DAC level; 0 dBFS peak
+    jitter_rms_s: float = quantity("s", default=0.0)
+    cap_mismatch: float = quantity("1", default=0.0)             # relative sigma of every capacitor
+    input_cm_v: float = quantity("V", default=0.0, signed=True)  # common mode of (u - DAC) at the integrators
+    out_cm_error_v: float = quantity("V", default=0.0, signed=True)  # CMFB's static error, a side
+    initial_v: float = quantity("V", default=1e-3)               # half range of the random start, differential
+    quantizer: Quantizer = Quantizer()
+    integrators: tuple = ()
+
+    def __post_init__(self):
+        check_parameters(self)
+        if not all(isinstance(item, Integrator) for item in self.integrators):
+            raise ParameterError("Loop.integrators must hold Integrator models")
+        if not isinstance(self.quantizer, Quantizer):
+            raise ParameterError("Loop.quantizer must be a Quantizer")

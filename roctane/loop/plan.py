@@ -1,0 +1,131 @@
+"""The loop of a target: its topology, its run settings and the circuit models of its planned blocks."""
+from dataclasses import dataclass
+
+from roctane.loop import spectrum
+from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, Quantizer, Settling, Switch, charge_injection,
+                                 distortion_coefficients, ktc)
+from roctane.loop.topology import TOPOLOGIES, feedforward2
+from roctane.target import TargetError, number
+
+INTEGRATOR_KEYS = ("ci_f", "dc_gain_db", "parasitic_f", "gm_s", "load_f", "switch_ohm", "phase_s", "slew_v_per_s",
+                   "swing_v", "hd2", "hd3", "hd_amplitude_v", "ota_noise_uv", "ota_corner_hz", "switch_w_m",
+                   "switch_l_m", "injection_mismatch")
+PLAN_KEYS = ("temperature_c", "jitter_rms_s", "cap_mismatch", "input_cm_v", "out_cm_error_v", "comparator_offset_v",
+             "comparator_hysteresis_v", "mobility_m2_per_vs", "cox_f_per_m2", "gate_on_v", "threshold_v", "fall_s",
+             "int1", "int2")
+
+
+@dataclass(frozen=True)
+class Settings:
+    tone_hz: float
+    levels_dbfs: tuple
+    seeds: tuple
+    points: int
+
+
+def topology_of(target):
+    loop = target.loop
+    name = loop["topology"]
+    if name not in TOPOLOGIES:
+        raise TargetError(f"loop.topology '{name}' is not one of {', '.join(sorted(TOPOLOGIES))}")
+    if name != "feedforward2":
+        raise TargetError(f"loop.topology '{name}' has no plan of blocks; only feedforward2 has")
+    for key in loop:
+        if key not in ("topology", "k1", "k2", "tone_hz", "levels_dbfs", "seeds", "points"):
+            raise TargetError(f"loop.{key} is not a known field")
+    return feedforward2(number(loop, "k1", "loop", positive=True, high=4.0),
+                        number(loop, "k2", "loop", positive=True, high=4.0))
+
+
+def settings_of(target):
+    loop = target.loop
+    points = number(loop, "points", "loop", low=1024, high=2 ** 22, integer=True)
+    if points & (points - 1):
+        raise TargetError(f"loop.points = {points} is not a power of two")
+    levels = loop.get("levels_dbfs")
+    if not isinstance(levels, list) or not levels:
+        raise TargetError("loop.levels_dbfs must be a non-empty list of levels")
+    levels = tuple(number({"0": level}, "0", "loop.levels_dbfs", low=-200.0, high=6.0) for level in levels)
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise TargetError("loop.levels_dbfs must increase")
+    seeds = loop.get("seeds")
+    if not isinstance(seeds, list) or not seeds or len(set(seeds)) != len(seeds):
+        raise TargetError("loop.seeds must be a non-empty list of distinct seeds")
+    seeds = tuple(number({"0": seed}, "0", "loop.seeds", low=0, integer=True) for seed in seeds)
+    tone = number(loop, "tone_hz", "loop", positive=True, high=target.bandwidth_hz)
+    tone = spectrum.coherent_frequency(target.fs_hz, points, tone)
+    if tone * 2 > target.bandwidth_hz and tone + 4 * target.fs_hz / points > target.bandwidth_hz:
+        raise TargetError("loop.tone_hz leaves no room in the band for the tone's bins")
+    return Settings(tone_hz=tone, levels_dbfs=levels, seeds=seeds, points=points)
+
+
+def _known(table, keys, where):
+    for key in table:
+        if key not in keys:
+            raise TargetError(f"{where}.{key} is not a known field")
+
+
+def planned_loop(target, topology):
+    """Circuit models of the planned blocks, from the [plan] tables of the target."""
+    plan = target.plan
+    if not isinstance(plan, dict) or not plan:
+        raise TargetError("plan is missing")
+    _known(plan, PLAN_KEYS, "plan")
+    temperature = number(plan, "temperature_c", "plan", low=-273.15, high=200.0) + 273.15
+    integrators = []
+    for index, state in enumerate(topology.states):
+        where = f"plan.int{index + 1}"
+        table = plan.get(f"int{index + 1}")
+        if not isinstance(table, dict):
+            raise TargetError(f"{where} is missing")
+        _known(table, INTEGRATOR_KEYS, where)
+
+        def get(key, **limits):
+            return number(table, key, where, **limits)
+
+        ci = get("ci_f", positive=True)
+        cs = sum(branch.gain for branch in topology.branches_into(state)) * ci
+        switch = Switch(width_m=get("switch_w_m", positive=True), length_m=get("switch_l_m", positive=True),
+                        mobility_m2_per_vs=number(plan, "mobility_m2_per_vs", "plan", positive=True),
+                        cox_f_per_m2=number(plan, "cox_f_per_m2", "plan", positive=True),
+                        gate_on_v=number(plan, "gate_on_v", "plan", positive=True),
+                        threshold_v=number(plan, "threshold_v", "plan", positive=True),
+                        fall_s=number(plan, "fall_s", "plan", positive=True))
+        # the OTA's in-band noise, white with a flicker rise below the corner, scaled to the planned figure
+        shape = NoiseSpectrum.flicker(1.0, get("ota_corner_hz", positive=True))
+        scale = (get("ota_noise_uv", low=0.0) * 1e-6 / shape.in_band_rms(10.0, target.bandwidth_hz)) ** 2
+        integrators.append(Integrator(
+            ci_f=ci,
+            dc_gain=10 ** (get("dc_gain_db", positive=True) / 20),
+            parasitic_f=get("parasitic_f", low=0.0),
+            slew_v_per_s=get("slew_v_per_s", positive=True),
+            swing_v=get("swing_v", positive=True),
+            distortion=distortion_coefficients(get("hd2", low=0.0), get("hd3", low=0.0), 0.0, 0.0,
+                                               get("hd_amplitude_v", positive=True)),
+            injection_v=charge_injection(switch, cs, ci),
+            injection_mismatch=get("injection_mismatch", low=0.0),
+            noise_sampling_v2=ktc(cs, temperature),
+            noise_integrating_v2=ktc(cs, temperature),
+            ota_noise=NoiseSpectrum(shape.frequencies_hz, tuple(scale * d for d in shape.density_v2_per_hz)),
+            settling=Settling(gm_s=get("gm_s", positive=True), load_f=get("load_f", low=0.0),
+                              switch_ohm=get("switch_ohm", low=0.0), phase_s=get("phase_s", positive=True)),
+        ))
+    return Loop(fs_hz=target.fs_hz, vref_v=target.vref_v,
+                jitter_rms_s=number(plan, "jitter_rms_s", "plan", low=0.0),
+                cap_mismatch=number(plan, "cap_mismatch", "plan", low=0.0, high=0.1),
+                input_cm_v=number(plan, "input_cm_v", "plan", low=-1.0, high=1.0),
+                out_cm_error_v=number(plan, "out_cm_error_v", "plan", low=-0.5, high=0.5),
+                quantizer=Quantizer(offset_v=number(plan, "comparator_offset_v", "plan"),
+                                    hysteresis_v=number(plan, "comparator_hysteresis_v", "plan", low=0.0)),
+                integrators=tuple(integrators))
+
+
+def ideal_loop(target, topology):
+    return Loop(fs_hz=target.fs_hz, vref_v=target.vref_v,
+                integrators=tuple(Integrator() for _ in topology.states))
+
+
+def level_of_peak_swing(sweep, settings):
+    """Largest output of each integrator a side over the levels up to the peak."""
+    upto = [i for i, level in enumerate(settings.levels_dbfs) if level <= sweep.peak_level_dbfs]
+    return tuple(float(sweep.swing_v[k, upto].max()) for k in range(sweep.swing_v.shape[0]))

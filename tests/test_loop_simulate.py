@@ -1,0 +1,247 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from roctane import target as targets
+from roctane.loop import algebra, plan, spectrum
+from roctane.loop.models import Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer, ktc
+from roctane.loop.simulate import Sweep, _slew_and_settle, _slewing_plan, simulate, sweep
+from roctane.loop.topology import Branch, cascade, feedforward2, quantizer_only
+
+FS = 2.56e6
+BAND = 10e3
+N = 2 ** 17
+TONE = spectrum.coherent_frequency(FS, N, 1950.0)
+NEAR_PEAK = tuple(float(level) for level in range(-12, 0))
+replace = dataclasses.replace
+
+
+def ideal(order=2):
+    return Loop(integrators=tuple(Integrator() for _ in range(order)))
+
+
+def planned():
+    target = targets.load("design/sdm2/target.toml")
+    return plan.planned_loop(target, plan.topology_of(target))
+
+
+def first_only(loop, **changes):
+    return replace(loop, integrators=(replace(loop.integrators[0], **changes),) + loop.integrators[1:])
+
+
+# QUANTIZER
+
+def test_multibit_levels_and_error():
+    levels, vref = 16, 0.9
+    step = 2 * vref / (levels - 1)
+    run = simulate(quantizer_only(levels), ideal(0), [vref], (1,), 4096, TONE)
+    u = vref * np.sin(2 * np.pi * TONE * np.arange(4096) / FS)
+    v = run.output[:, 0]
+    assert np.allclose((v + vref) / step, np.rint((v + vref) / step))
+    assert np.abs(v - u).max() <= step / 2 + 1e-12
+
+
+def test_one_bit_offset_moves_the_mean():
+    offset, amplitude, vref = 0.1, 0.5, 0.9
+    loop = replace(ideal(0), quantizer=Quantizer(offset_v=offset))
+    run = simulate(quantizer_only(2), loop, [amplitude], (1,), N, TONE)
+    expected = -vref * 2 / math.pi * math.asin(offset / amplitude)
+    assert run.output.mean() == pytest.approx(expected, abs=2e-3)
+
+
+def test_hysteresis_holds_a_small_input():
+    loop = replace(ideal(0), quantizer=Quantizer(hysteresis_v=0.2))
+    held = simulate(quantizer_only(2), loop, [0.099], (1,), 4096, TONE)
+    assert np.all(held.output == 0.9)
+    moved = simulate(quantizer_only(2), loop, [0.101], (1,), 4096, TONE)
+    assert np.any(moved.output < 0)
+
+
+# INTEGRATOR ERRORS IN THE LOOP
+
+def test_clip_holds_the_swing():
+    loop = replace(ideal(), integrators=(Integrator(swing_v=0.1), Integrator(swing_v=0.02)))
+    run = simulate(feedforward2(), loop, [0.45], (1,), 8192, TONE)
+    assert run.peak_v[0].max() == pytest.approx(0.1)
+    assert run.peak_v[1].max() == pytest.approx(0.02)
+
+
+def test_slew_and_settle_by_hand():
+    plan_ = _slewing_plan(np.array([10e6]), np.array([180e-9]), np.array([[10e-9, 2e-9]]), np.array([0.999]))
+    # a small step settles linearly: only the kept share
+    small = np.full((1, 2, 1, 1), 0.05)
+    assert _slew_and_settle(small.copy(), *plan_)[0, 0, 0, 0] == pytest.approx(0.05 * 0.999)
+    # 0.3 V slews for (0.3 - 0.1) / 10 V/us = 20 ns, then settles from 0.1 V over 160 ns
+    large = np.array([0.3, -0.3]).reshape(1, 2, 1, 1)
+    settled = _slew_and_settle(large.copy(), *plan_)
+    error = 0.1 * (math.exp(-160e-9 / 10e-9) + math.exp(-160e-9 / 2e-9))
+    assert settled[0, 0, 0, 0] == pytest.approx(0.3 - error, rel=1e-12)
+    assert settled[0, 1, 0, 0] == pytest.approx(-(0.3 - error), rel=1e-12)
+    # 2 V never leaves slewing within the phase
+    huge = np.full((1, 2, 1, 1), 2.0)
+    assert _slew_and_settle(huge.copy(), *plan_)[0, 0, 0, 0] == pytest.approx(10e6 * 180e-9)
+
+
+def test_an_integrator_that_does_not_slew_passes_its_step():
+    """In a stage where one integrator slews, the other's step goes through unchanged."""
+    plan_ = _slewing_plan(np.array([10e6, np.inf]), np.array([180e-9, 0.0]), np.array([[10e-9, 0.0], [0.0, 0.0]]),
+                          np.array([0.999, 1.0]))
+    step = np.array([[0.3, -0.3], [0.02, -0.02]]).reshape(2, 2, 1, 1)
+    settled = _slew_and_settle(step.copy(), *plan_)
+    assert settled[1, :, 0, 0].tolist() == [0.02, -0.02]
+    assert settled[0, 0, 0, 0] < 0.3
+
+
+def test_slewing_first_integrator_alone_in_the_loop():
+    """Slewing of the first OTA only; the second integrator must keep integrating."""
+    target = targets.load("design/sdm2/target.toml")
+    first = plan.planned_loop(target, plan.topology_of(target)).integrators[0]
+    model = Integrator(ci_f=first.ci_f, parasitic_f=first.parasitic_f, settling=first.settling, slew_v_per_s=9e6)
+    slow = replace(ideal(), integrators=(model, Integrator()))
+    assert sweep(feedforward2(), slow, (-6.0, -5.0, -4.0), TONE, BAND, seeds=(1,)).peak_db > 80
+
+
+def test_ktc_noise_in_band_by_hand():
+    """White input-referred noise of each side reaches the band as 2 sigma^2 / OSR (differential)."""
+    variance = 1e-6
+    loop = first_only(ideal(), noise_sampling_v2=variance / 2, noise_integrating_v2=variance / 2)
+    run = simulate(feedforward2(), loop, [0.45], (1, 2), N, TONE)
+    noise = spectrum.measure(run.output, FS, BAND, TONE).noise.mean()
+    assert 10 * math.log10(noise / (2 * variance / 128)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_jitter_in_band_by_hand():
+    """A sampling-time error of sigma gives white noise of (A^2/2) (2 pi f sigma)^2, 1/OSR of it in band."""
+    sigma, amplitude = 1e-6, 0.45
+    loop = replace(ideal(), jitter_rms_s=sigma)
+    run = simulate(feedforward2(), loop, [amplitude], (1, 2), N, TONE)
+    noise = spectrum.measure(run.output, FS, BAND, TONE).noise.mean()
+    expected = amplitude ** 2 / 2 * (2 * math.pi * TONE * sigma) ** 2 / 128
+    assert 10 * math.log10(noise / expected) == pytest.approx(0.0, abs=0.5)
+
+
+def test_finite_gain_against_the_leaky_ntf():
+    """A second calculation: in-band noise of a multi-bit loop with leaky integrators from its linear NTF."""
+    gain, levels, osr = 20.0, 64, 16
+    band = FS / 2 / osr
+    tone = spectrum.coherent_frequency(FS, N, band / 3.3)
+    loop = replace(ideal(), integrators=(Integrator(dc_gain=gain), Integrator(dc_gain=gain)), initial_v=0.0)
+    run = simulate(cascade(2, levels), loop, [0.3], (1, 2), N, tone)
+    measured = spectrum.measure(run.output, FS, band, tone).noise.mean()
+
+    # the same loop with each integrator's pole and branch factor written into its branches
+    from roctane.loop.models import leak
+    base = cascade(2, levels)
+    branches = []
+    for state in base.states:
+        total = sum(branch.gain for branch in base.branches_into(state))
+        pole, factor = leak(gain, total, 0.0)
+        branches += [replace(branch, gain=branch.gain * factor) for branch in base.branches_into(state)]
+        branches.append(Branch(state, 1 - pole, ((state, -1.0),)))
+    leaky = replace(base, branches=tuple(branches))
+    step = 2 * 0.9 / (levels - 1)
+    frequencies = np.linspace(0, band, 4001)
+    shaped = algebra.ntf(leaky).magnitude(frequencies, FS) ** 2
+    expected = step ** 2 / 12 * 2 / FS * np.trapezoid(shaped, frequencies)
+    assert 10 * math.log10(measured / expected) == pytest.approx(0.0, abs=0.5)
+    ideal_noise = step ** 2 / 12 * 2 / FS * np.trapezoid(algebra.ntf(base).magnitude(frequencies, FS) ** 2, frequencies)
+    assert expected > 2 * ideal_noise      # the leak is what the test sees
+
+
+# REVIEW CASES
+
+def test_scaled_gains_fit_the_swing():
+    """Design review finding 6: at k1 = k2 = 0.25 clipping at 0.3 V a side costs under 0.5 dB."""
+    clipped = replace(ideal(), integrators=(Integrator(swing_v=0.3), Integrator(swing_v=0.3)))
+    free = sweep(feedforward2(0.25, 0.25), ideal(), NEAR_PEAK, TONE, BAND)
+    held = sweep(feedforward2(0.25, 0.25), clipped, NEAR_PEAK, TONE, BAND)
+    assert abs(held.peak_db - free.peak_db) < 0.5
+    assert free.swing_v.max() < 0.3
+
+
+def test_unscaled_gains_clip():
+    clipped = replace(ideal(), integrators=(Integrator(swing_v=0.3), Integrator(swing_v=0.3)))
+    free = sweep(feedforward2(0.5, 0.5), ideal(), NEAR_PEAK, TONE, BAND)
+    held = sweep(feedforward2(0.5, 0.5), clipped, NEAR_PEAK, TONE, BAND)
+    assert free.swing_v.max() > 0.3
+    assert held.peak_db < free.peak_db - 3
+
+
+@pytest.mark.xfail(strict=True, reason="the planned loop's peak SNDR spreads 0.63 dB over eight sets of four seeds "
+                   "(sigma 0.21 dB a set); listed as roctane:step1:seed_spread")
+def test_peak_sndr_holds_from_one_seed_set_to_another():
+    """Design review finding 11: four seeds averaged move the peak by less than 0.3 dB, over eight seed sets."""
+    levels = tuple(float(level) for level in range(-8, 0))
+    seeds = tuple(range(1, 33))
+    run = simulate(feedforward2(), planned(), 0.9 * 10 ** (np.array(levels) / 20), seeds, N, TONE)
+    measured = spectrum.measure(run.output, FS, BAND, TONE)
+    signal = measured.signal.reshape(len(levels), 8, 4)
+    noise = measured.noise.reshape(len(levels), 8, 4)
+    peaks = [spectrum.peak_sndr(levels, signal[:, k], noise[:, k]).peak_db for k in range(8)]
+    assert max(peaks) - min(peaks) < 0.3
+
+
+def test_small_nmos_pair_fails_the_sndr_row():
+    """Design review finding 2: 39 uV of flicker-dominated OTA noise with kT/C of 1 pF at 125 C is below 80 dB."""
+    shape = NoiseSpectrum.flicker(1.0, 2e4)
+    scale = (39e-6 / shape.in_band_rms(10.0, BAND)) ** 2
+    ota = NoiseSpectrum(shape.frequencies_hz, tuple(scale * value for value in shape.density_v2_per_hz))
+    loop = first_only(ideal(), ota_noise=ota, noise_sampling_v2=ktc(1e-12, 398.15), noise_integrating_v2=ktc(1e-12, 398.15))
+    result = sweep(feedforward2(), loop, NEAR_PEAK, TONE, BAND)
+    assert result.peak_db < 80.0
+
+
+# RUNS
+
+def test_seeds_fix_the_run():
+    loop = replace(ideal(), jitter_rms_s=1e-7)
+    one = simulate(feedforward2(), loop, [0.4], (3,), 4096, TONE).output
+    again = simulate(feedforward2(), loop, [0.4], (3,), 4096, TONE).output
+    other = simulate(feedforward2(), loop, [0.4], (4,), 4096, TONE).output
+    assert np.array_equal(one, again)
+    assert not np.array_equal(one, other)
+
+
+def test_lanes_are_levels_then_seeds():
+    run = simulate(feedforward2(), ideal(), [0.1, 0.4], (1, 2, 3), 1024, TONE)
+    assert run.lane_level.tolist() == [0, 0, 0, 1, 1, 1]
+    assert run.lane_seed.tolist() == [0, 1, 2, 0, 1, 2]
+    alone = simulate(feedforward2(), ideal(), [0.4], (2,), 1024, TONE)
+    assert np.array_equal(alone.output[:, 0], run.output[:, 4])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"loop": ideal(1)}, "integrators"),
+    ({"amplitudes_v": [float("nan")]}, "amplitudes"),
+    ({"amplitudes_v": [-0.1]}, "amplitudes"),
+    ({"amplitudes_v": []}, "amplitudes"),
+    ({"seeds": (1, 1)}, "seeds"),
+    ({"seeds": ()}, "seeds"),
+    ({"n_points": 1023}, "even"),
+    ({"n_points": 32}, "even"),
+    ({"tone_hz": FS / 2}, "tone"),
+    ({"tone_hz": None}, "tone"),
+    ({"added_v": np.zeros(100)}, "added"),
+    ({"added_v": np.full(1024, np.nan)}, "added"),
+])
+def test_garbled_runs_are_refused(change, message):
+    arguments = {"topology": feedforward2(), "loop": ideal(), "amplitudes_v": [0.4], "seeds": (1,),
+                 "n_points": 1024, "tone_hz": TONE}
+    arguments.update(change)
+    with pytest.raises(ParameterError, match=message):
+        simulate(**arguments)
+
+
+def test_peak_swing_takes_the_levels_up_to_the_peak():
+    settings = plan.Settings(tone_hz=TONE, levels_dbfs=(-20.0, -10.0, -5.0), seeds=(1,), points=N)
+
+    def made(peak_level, swings):
+        return Sweep(levels_dbfs=np.array(settings.levels_dbfs), sndr_db=np.zeros(3), peak_db=80.0,
+                     peak_level_dbfs=peak_level, dr_db=math.nan, swing_v=np.array(swings), signal=None, noise=None)
+
+    rising = made(-10.0, [[0.1, 0.2, 0.3], [0.05, 0.04, 0.9]])
+    assert plan.level_of_peak_swing(rising, settings) == (0.2, 0.05)
+    falling = made(-5.0, [[0.3, 0.2, 0.1], [0.01, 0.04, 0.02]])
+    assert plan.level_of_peak_swing(falling, settings) == (0.3, 0.04)

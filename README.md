@@ -6,7 +6,8 @@ with our own klayout.db generators, extract and sign off. The requirements are i
 architecture note of the project; doc/ holds our design notes and the review table.
 
 So far the repository carries the first central cell, the folded-cascode OTA `ota_fc`, from schematic through
-layout, extraction and sign-off. What is not built yet is listed in `signoff/pending`.
+layout, extraction and sign-off, and step one of the tool, the behavioural loop (doc/loop.md, with its studies
+in doc/loop_study.md). What is not built yet is listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -26,7 +27,7 @@ at the open_pdks install that holds `sky130A`.
 | Magic | 8.3 | extraction, run by the sign-off command |
 | netgen | 1.5 | LVS, run by the sign-off command |
 | OpenVAF | OpenVAF-reloaded | the Verilog-A model (a later step) |
-| Python | 3.11, with pytest | the `roctane` package and its tests |
+| Python | 3.11, with numpy, scipy and pytest | the `roctane` package and its tests |
 | `signoff` | as installed | the project's sign-off (`signoff help`) |
 
 Every package that the specification names is served on this machine as named.
@@ -38,7 +39,8 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 
 | Path | Contents |
 |---|---|
-| `roctane/` | the Python package: ngspice runner (`spice/`), bench helpers (`bench/`) |
+| `roctane/` | the Python package: behavioural loop (`loop/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
+| `design/` | design records, one folder a target; `design/sdm2/target.toml` is the proving block's |
 | `xschem/` | cell schematics and symbols, testbenches under `xschem/tb/`, the project's `xschemrc` |
 | `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one script a cell), `netlist.py` (size reader) |
 | `signoff/` | `sdm2.toml`, the locked `sdm2.limits.toml`, `pending` |
@@ -54,3 +56,6 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 | `make gds` | `build/gds/CELL.gds` from `layout/cells/CELL.py`, sizes read from the cell's netlist |
 | `make gain-check` | `ota_fc` DC gain three ways at tt, 27 C, 1.8 V: ac, slow transient, operating-point formula |
 | `make signoff` | `signoff run signoff/sdm2.toml` alone |
+| `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR and swings, written to `design/sdm2/loop.toml` |
+| `make loop-speed` | samples per second per core of the proving loop, ideal and with every planned error on |
+| `make loop-study` | the studies of doc/loop_study.md into `build/loop/` |

@@ -1,0 +1,142 @@
+# Behavioural loop
+
+`roctane/loop/` is step one of the tool. It runs a switched-capacitor delta-sigma modulator sample by sample
+with the circuit errors of "A Behavioral Simulator for Sigma-Delta Analog to Digital Converters" (Section 3.2
+and Appendix A), measures its spectrum, and gives later steps and the SNDR bench their loop. Every error is its
+own parameter with a unit and is off by default, so a study can switch one on at a time.
+
+## Loop description
+
+A topology (`topology.py`) is a list of capacitor branches into integrators. Each branch has a gain, the ratio of
+its capacitor to the integrating capacitor, and samples a weighted sum of the input `u`, the DAC level `v`, an
+integrator output as it was at the decision (`xN`) or an integrator output already updated in this cycle
+(`xN+`, a non-delaying path). The integrators settle in a stated order, and the quantizer sums `u` and the
+integrator outputs with fixed weights. `Topology.abcd()` gives the linear state-space form that the algebra
+(doc/loop_algebra.md) works on.
+
+| Topology | Source | Quantizer |
+|---|---|---|
+| `feedforward2(k1, k2)` | the proving block (architecture note, section Loop) | 1 bit |
+| `feedforward3()` | the feedforward paper, Section II, Figure 2 | 5 bits |
+| `traditional3()` | the feedforward paper, Figure 1 | 5 bits |
+| `interpolative3()` | the thesis, Section 3.4 and Appendix C | 4 bits |
+| `cascade(L, levels)` | the thesis, Section 3.1.1, Figure 3.2 | any |
+| `quantizer_only(levels)` | an oversampled quantizer without shaping | any |
+
+### The proving loop
+
+Both integrators delay. The comparator decides at the end of phi1 on the passive sum of u, x1 and x2, and the
+DAC acts in phi2, so that
+
+    x1[n+1] = x1[n] + k1 (u[n] - v[n])
+    x2[n+1] = x2[n] + k2 x1[n]
+    v[n]    = sign(u[n] + (2 / k1) x1[n] + (1 / (k1 k2)) x2[n])
+
+which gives NTF = (1 - z^-1)^2 and STF = 1 for any k1 and k2. The passive sum divides its input by the sum of
+the weights, 1 + 2/k1 + 1/(k1 k2) (25 at k1 = k2 = 0.25), which matters only for the comparator's offset and
+hysteresis. Full scale is the DAC level, vrefp - vrefn = 0.9 V differential, and 0 dBFS is a sine of that peak.
+
+### Simulation
+
+`simulate()` runs many lanes at once, held as (levels, seeds). The input levels share every random draw of a
+seed, and a seed fixes the white noise, the OTA noise record, the jitter, the capacitor mismatch, the charge
+injection mismatch and a random start of the integrators within 1 mV. Each cycle the quantizer decides, then
+the integrators settle stage by stage, where a stage is a run of the settling order in which no integrator reads
+another's new output. Within a stage the circuit errors are applied in this order: input noise, distortion,
+charge injection, slewing and settling, leak, common-mode feedback, clipping.
+
+The integrators are differential. Each side of each integrator is run, because distortion, charge injection,
+mismatch and clipping act on a side, and the quantizer decides on the difference of the sides. An ideal CMFB
+returns the common mode of each integrator to its static error after every cycle.
+
+`sweep()` measures every lane, averages signal and noise powers over the seeds and returns the SNDR curve, its
+peak, the dynamic range and the largest output of each integrator a side.
+
+## Circuit errors
+
+| Error | Parameter (unit) | Model |
+|---|---|---|
+| finite OTA gain | `dc_gain` (V/V), `parasitic_f` (F) | charge balance of the bottom-plate integrator: pole (1 + (1 + kp)/A) / (1 + (1 + k + kp)/A), branch gains divided by 1 + (1 + k + kp)/A, with k the sum of branch gains and kp = Cp/Ci |
+| two-pole settling | `Settling`: `gm_s` (S), `load_f` (F), `switch_ohm` (Ohm), `phase_s` (s) | time constants from the roots of A.9; the step falls short by exp(-T/tau1) + exp(-T/tau2) (equation 3.19) |
+| slew rate | `slew_v_per_s` (V/s, a side) | the output slews until the remaining error over tau1 equals the slew rate, then settles as above over the rest of the phase |
+| output clipping | `swing_v` (V, a side) | each side is held within the swing around the common mode |
+| harmonic distortion | `distortion` (1/V to 1/V^4) | equation 3.14 on each side's input step; `distortion_coefficients()` gives a0 to a3 from measured HD2 to HD5 (3.15 to 3.18) |
+| charge injection | `injection_v` (V, a side), `injection_mismatch` | added to each side every cycle; `charge_injection()` solves 3.22 to 3.25 for a given switch |
+| kT/C noise | `noise_sampling_v2`, `noise_integrating_v2` (V^2, a side) | two white terms, one for each phase, referred to the integrator's input; `ktc()` gives kT/C |
+| OTA noise | `ota_noise`, a `NoiseSpectrum` (V^2/Hz) | differential and input-referred, white or given at frequencies; a record with that one-sided density is synthesised over the whole run, so flicker noise lands in band with its density |
+| clock jitter | `jitter_rms_s` (s) | the input is sampled at n Ts plus a normal draw of the given rms |
+| capacitor mismatch | `cap_mismatch` (relative sigma) | every branch capacitor and integrating capacitor of each side is drawn once a seed, which upsets each branch gain and the balance of the sides |
+| common-mode errors | `input_cm_v`, `out_cm_error_v` (V) | the common mode of u - v reaches both sides, and the CMFB's static error shifts both outputs, which costs swing on one side |
+| quantizer | `Quantizer`: `offset_v`, `hysteresis_v` (V) | levels evenly spaced over plus and minus the DAC level; offset and hysteresis act at the quantizer input, after the passive sum; the previous level holds until the input leaves its interval by half the hysteresis |
+
+A model fed a missing, negative or non-finite parameter raises `ParameterError` naming the parameter and its
+unit (`from_mapping()` builds a model from a TOML table and also refuses unknown keys).
+
+### Where we depart from the printed equations
+
+The thesis is a text rendering, and some of its equations are damaged or do not fit a circuit that holds its
+charge. We use the forms below.
+
+- Finite gain. Equation 3.8 keeps A/(1 + A) of the output, which leaves out the capacitor ratio. We use the
+  charge balance above, which reduces to a pole of about 1 - k/A.
+- Appendix A. The printed A.6 has Y_g1 = C_g1 / (R_g1 s C_g1 + 1), which is not an admittance; the series
+  switch and capacitor give s C_g1 / (1 + s R_g1 C_g1), and only with that form does A.8 follow from A.5. A.7 is
+  printed as Y_g1 = s C_int where Y_f1 is meant. The denominator A.9 itself is used as printed.
+- Equation 3.19 multiplies the whole integrator output by the settling factor. A held integrator keeps its
+  charge, so we apply the factor to the step of the cycle only. Applied to the whole output it would act as a
+  leak of exp(-T/tau) a cycle.
+- Equations 3.17 and 3.18 carry HD2 where the fourth and fifth harmonics of V^4 and V^5 give HD4 and HD5.
+- Equation 3.26 multiplies the sample index by (1 + jitter rand), so the timing error would grow with the index
+  and, over 2^17 samples, make the phase of the input random. The text describes a deviation around each ideal
+  sample time, which is what we draw.
+- Equations 3.26 and 3.27 draw uniformly within a maximum. We draw normally with a given sigma, because that is
+  how jitter and capacitor matching are specified.
+- Figure 3.29 runs two single-ended loops, each with its own quantizer, and subtracts their outputs. The
+  proving block has one comparator that decides on the differential sum, so our loop runs the two sides of each
+  integrator and decides on their difference.
+- The normalised charge-injection equation 3.25 was checked against a direct integration of the two capacitors
+  and the closing channel in physical units (`tests/test_loop_models.py`).
+
+## Measurement
+
+`spectrum.py` defines each figure once.
+
+- Window: 4-term Blackman-Harris, periodic. A coherent tone (an odd number of whole cycles in the record)
+  falls on bins k0 - 3 to k0 + 3, and DC on bins 0 to 3.
+- Signal: the power in the tone's seven bins. The tone's bins must lie inside the band and clear of DC, so an
+  input just outside the band is never counted as signal.
+- Noise: the power in the band's other bins from bin 4 up, so harmonics count as noise. The DC and signal
+  bins are filled with the mean density of the counted bins.
+- Peak SNDR: signal and noise powers averaged over the seeds at each level, SNDR per level, and the largest.
+- Dynamic range: full-scale sine power over the mean noise at the levels at or below -40 dBFS (the thesis's
+  equation 2.7, with the noise taken where it no longer depends on the input).
+
+## Target and planned blocks
+
+`roctane loop design/sdm2/target.toml` runs the proving loop twice, with ideal blocks and with the planned
+blocks of the target's [plan] tables, prints peak SQNR, peak SNDR, dynamic range and the largest integrator
+outputs, and writes `design/sdm2/loop.toml`. The planned figures stand until step two derives the block
+specifications.
+
+| Figure | First integrator | Second integrator | Source |
+|---|---|---|---|
+| Ci, Cs | 4 pF, 1 pF | 2 pF, 0.5 pF | k = 0.25; Cs = 1 pF from the noise budget of the architecture note |
+| OTA DC gain | 60 dB | 60 dB | the specification's limit for the first OTA |
+| gm, load, summing node | 283 uS, 2.2 pF, 0.5 pF | 140 uS, 1.2 pF, 0.25 pF | doc/ota_fc.md hand calculation; the second OTA at about half the current |
+| switch resistance in phi2 | 4 kOhm | 4 kOhm | two switches of about 2 kOhm (design review case A5) |
+| slew rate a side | 18 V/us | 9 V/us | doc/ota_fc.md, 40 uA into 2.2 pF |
+| swing a side | 0.3 V | 0.3 V | budget at ss, -40 C, 1.62 V |
+| HD3 at 0.2 V | -80 dB | -80 dB | assumed; HD2 cancels between the sides |
+| in-band OTA noise | 12 uV, 20 kHz corner | 20 uV | the first OTA's noise budget; the second is assumed |
+| kT/C | both phases at 125 C | both phases at 125 C | the noise budget |
+| charge injection | 2/0.15 um switch | 1/0.15 um switch | equations 3.22 to 3.25 with the plan's mobility, Cox and gate drive, 10 % mismatch between sides |
+| jitter, mismatch | 1 ns rms, 0.1 % | | assumed |
+| common mode | 0.1 V at the input, 20 mV CMFB error | | input common mode 1.0 V against 0.9 V; doc/ota_fc.md |
+| comparator | 5 mV offset, 2 mV hysteresis | | assumed |
+
+## Speed
+
+The loop is vectorised over input levels and seeds, and the cycle loop is plain numpy on small arrays, so its
+cost is set by the number of numpy calls a cycle rather than by the lane count. `python -m roctane.loop.speed`
+(or `make loop-speed`) reports samples per second of one process for a batch of 80 lanes (20 levels, 4 seeds).
+Figures are in doc/loop_study.md.
