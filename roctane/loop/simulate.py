@@ -62,9 +62,8 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
     """Run every amplitude with every seed; a seed fixes the noise, jitter, mismatch and start of its lanes.
 
     added_v is a record (V, differential) added to the input of every lane, of shape (samples,) or
-    (samples, seeds). Integrators are stored in
-    their update order, so that each stage is a slice. Lanes are held as (levels, seeds), so that what a
-    seed fixes broadcasts over the levels without a copy.
+    (samples, seeds). Integrators are stored in their update order, so that each stage is a slice. Lanes
+    are held as (levels, seeds), so that what a seed fixes broadcasts over the levels without a copy.
     """
     amplitudes = np.asarray(amplitudes_v, dtype=float)
     seeds = tuple(seeds)
