@@ -33,12 +33,20 @@ class Target:
         return self.vrefp_v - self.vrefn_v
 
 
-def _table(data, key, where):
+TOP_KEYS = ("name", "target", "full_scale", "loop", "plan")
+TARGET_KEYS = ("fs_hz", "osr", "bandwidth_hz", "peak_sndr_db", "supply_v", "temperature_c", "corners")
+FULL_SCALE_KEYS = ("vrefp_v", "vrefn_v")
+
+
+def _table(data, key, keys=None):
     value = data.get(key)
     if value is None:
-        raise TargetError(f"{where}.{key} is missing")
+        raise TargetError(f"{key} is missing")
     if not isinstance(value, dict):
-        raise TargetError(f"{where}.{key} must be a table")
+        raise TargetError(f"{key} must be a table")
+    for inner in value if keys is not None else ():
+        if inner not in keys:
+            raise TargetError(f"{key}.{inner} is not a known field")
     return value
 
 
@@ -85,11 +93,14 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise TargetError(f"{path}: not TOML: {error}") from error
+    for key in data:
+        if key not in TOP_KEYS:
+            raise TargetError(f"{key} is not a known field")
     name = data.get("name")
     if not isinstance(name, str) or not name.strip():
-        raise TargetError(f"{path}: name is missing")
+        raise TargetError("name is missing")
 
-    target = _table(data, "target", "")
+    target = _table(data, "target", TARGET_KEYS)
     where = "target"
     fs = number(target, "fs_hz", where, positive=True)
     osr = number(target, "osr", where, low=2, integer=True)
@@ -106,13 +117,13 @@ def load(path):
     if unknown:
         raise TargetError(f"target.corners names unknown corners: {', '.join(unknown)}")
 
-    full_scale = _table(data, "full_scale", "")
+    full_scale = _table(data, "full_scale", FULL_SCALE_KEYS)
     vrefp = number(full_scale, "vrefp_v", "full_scale", low=0.0, high=supply[0])
     vrefn = number(full_scale, "vrefn_v", "full_scale", low=0.0, high=supply[0])
     if not vrefp > vrefn:
         raise TargetError(f"full_scale.vrefp_v = {vrefp} V must be above vrefn_v = {vrefn} V")
 
-    loop = _table(data, "loop", "")
+    loop = _table(data, "loop")
     topology = loop.get("topology")
     if not isinstance(topology, str):
         raise TargetError("loop.topology is missing")

@@ -84,6 +84,8 @@ def test_missing_field_is_named_and_nothing_written(tmp_path, capsys, section, k
     ("loop", "levels_dbfs", "[-6.0, -40.0]", "loop.levels_dbfs"),
     ("loop", "seeds", "[1, 1]", "loop.seeds"),
     ("loop", "tone_hz", "20000.0", "loop.tone_hz"),
+    ("loop", "tone_hz", "9990.0", "loop.tone_hz"),
+    ("loop", "tone_hz", "300.0", "loop.tone_hz"),
     ("plan", "cap_mismatch", "0.5", "plan.cap_mismatch"),
     ("plan", "threshold_v", '"high"', "plan.threshold_v"),
     ("plan.int1", "swing_v", "0.0", "plan.int1.swing_v"),
@@ -105,6 +107,24 @@ def test_unknown_field_is_refused(tmp_path, capsys):
     path.write_text(SHORT.read_text().replace("[plan.int2]\n", "[plan.int2]\nswitch_ohms = 4e3\n"))
     status, _, err = run(path, capsys)
     assert status == 2 and "plan.int2.switch_ohms" in err
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("osr = 128\n", "osr = 128\nbits = 1\n", "target.bits"),
+    ("vrefn_v = 0.45\n", "vrefn_v = 0.45\nvcm_v = 0.9\n", "full_scale.vcm_v"),
+    ('name = "sdm2_short"\n', 'name = "sdm2_short"\nowner = "x"\n', "owner"),
+])
+def test_unknown_key_of_the_target_is_refused(tmp_path, capsys, old, new, named):
+    path = tmp_path / "target.toml"
+    path.write_text(SHORT.read_text().replace(old, new, 1))
+    status, _, err = run(path, capsys)
+    assert status == 2 and named in err
+
+
+def test_lowest_tone_clear_of_dc_is_taken(tmp_path, capsys):
+    # 8192 points: bin 7 (2187.5 Hz) is the lowest odd bin whose lobe clears the DC bins 0 to 3
+    status, out, _ = run(edited(tmp_path, "loop", "tone_hz", "2200.0"), capsys)
+    assert status == 0 and "tone 2187.50 Hz" in out
 
 
 def test_not_toml_and_no_file(tmp_path, capsys):

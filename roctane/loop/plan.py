@@ -54,8 +54,11 @@ def settings_of(target):
     seeds = tuple(number({"0": seed}, "0", "loop.seeds", low=0, integer=True) for seed in seeds)
     tone = number(loop, "tone_hz", "loop", positive=True, high=target.bandwidth_hz)
     tone = spectrum.coherent_frequency(target.fs_hz, points, tone)
-    if tone * 2 > target.bandwidth_hz and tone + 4 * target.fs_hz / points > target.bandwidth_hz:
-        raise TargetError("loop.tone_hz leaves no room in the band for the tone's bins")
+    center = round(tone * points / target.fs_hz)
+    if (center - spectrum.SIGNAL_HALF_WIDTH <= spectrum.DC_LAST_BIN
+            or center + spectrum.SIGNAL_HALF_WIDTH > spectrum.band_bin(target.fs_hz, points, target.bandwidth_hz)):
+        raise TargetError(f"loop.tone_hz: the tone's bins around {tone:.1f} Hz do not lie inside the band "
+                          "and clear of DC")
     return Settings(tone_hz=tone, levels_dbfs=levels, seeds=seeds, points=points)
 
 
