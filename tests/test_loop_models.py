@@ -532,3 +532,17 @@ def test_shaped_noise_flicker():
 def test_shaped_noise_refuses_garbled_inputs(spectrum, fs):
     with pytest.raises(ParameterError):
         shaped_noise(spectrum, fs, 1024, np.random.default_rng(1))
+
+
+def test_flicker_in_band_meets_its_rms():
+    spectrum = NoiseSpectrum.flicker_in_band(12e-6, 2e4, 1e4)
+    assert spectrum.in_band_rms(10.0, 1e4) == pytest.approx(12e-6, abs=0, rel=1e-9)
+    # the shape is kept: density at 100 Hz over density at 1 MHz is (1 + 200) / (1 + 0.02)
+    ratio = spectrum.density(np.array([100.0]))[0] / spectrum.density(np.array([1e6]))[0]
+    assert ratio == pytest.approx(201 / 1.02, abs=0, rel=5e-3)
+
+
+@pytest.mark.parametrize("rms", [-1e-6, math.nan, math.inf])
+def test_flicker_in_band_refuses_garbled_rms(rms):
+    with pytest.raises(ParameterError):
+        NoiseSpectrum.flicker_in_band(rms, 2e4, 1e4)

@@ -185,9 +185,7 @@ def test_peak_sndr_holds_from_one_seed_set_to_another():
 
 def test_small_nmos_pair_fails_the_sndr_row():
     """Design review finding 2: 39 uV of flicker-dominated OTA noise with kT/C of 1 pF at 125 C is below 80 dB."""
-    shape = NoiseSpectrum.flicker(1.0, 2e4)
-    scale = (39e-6 / shape.in_band_rms(10.0, BAND)) ** 2
-    ota = NoiseSpectrum(shape.frequencies_hz, tuple(scale * value for value in shape.density_v2_per_hz))
+    ota = NoiseSpectrum.flicker_in_band(39e-6, 2e4, BAND)
     loop = first_only(ideal(), ota_noise=ota, noise_sampling_v2=ktc(1e-12, 398.15), noise_integrating_v2=ktc(1e-12, 398.15))
     result = sweep(feedforward2(), loop, NEAR_PEAK, TONE, BAND)
     assert result.peak_db < 80.0

@@ -23,31 +23,24 @@ def quantity(unit, default=None, signed=False, positive=False, infinite=False):
 def check_parameters(model):
     where = type(model).__name__
     for item in fields(model):
-        if "unit" not in item.metadata:
-            continue
-        value = getattr(model, item.name)
-        label = f"{where}.{item.name} ({item.metadata['unit']})"
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-            raise ParameterError(f"{label} must be a number, not {value!r}")
-        value = float(value)
-        if math.isnan(value) or (math.isinf(value) and not item.metadata["infinite"]):
-            raise ParameterError(f"{label} must be finite, not {value}")
-        if not item.metadata["signed"] and value < 0:
-            raise ParameterError(f"{label} must not be negative, not {value}")
-        if item.metadata["positive"] and value <= 0:
-            raise ParameterError(f"{label} must be positive, not {value}")
+        if "unit" in item.metadata:
+            checked(f"{where}.{item.name}", item.metadata["unit"], getattr(model, item.name),
+                    positive=item.metadata["positive"], infinite=item.metadata["infinite"],
+                    signed=item.metadata["signed"])
 
 
-def checked(name, unit, value, positive=False, infinite=False):
-    """A plain argument of a model function, refused as a model parameter would be."""
+def checked(name, unit, value, positive=False, infinite=False, signed=False):
+    """A number with its unit, refused when it is not one, not finite, negative or zero as the flags say."""
     label = f"{name} ({unit})"
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
         raise ParameterError(f"{label} must be a number, not {value!r}")
     value = float(value)
     if math.isnan(value) or (math.isinf(value) and not infinite):
         raise ParameterError(f"{label} must be finite, not {value}")
-    if value < 0 or (positive and value == 0):
-        raise ParameterError(f"{label} must be {'positive' if positive else 'non-negative'}, not {value}")
+    if not signed and value < 0:
+        raise ParameterError(f"{label} must not be negative, not {value}")
+    if positive and value <= 0:
+        raise ParameterError(f"{label} must be positive, not {value}")
     return value
 
 
@@ -235,6 +228,13 @@ class NoiseSpectrum:
         """White density with a 1/f rise below the corner."""
         f = np.logspace(math.log10(low_hz), math.log10(high_hz), points * 9)
         return cls(tuple(f), tuple(white_v2_per_hz * (1 + corner_hz / f)))
+
+    @classmethod
+    def flicker_in_band(cls, rms_v, corner_hz, bandwidth_hz, low_hz=10.0):
+        """The flicker shape scaled to a given rms over low_hz to bandwidth_hz."""
+        shape = cls.flicker(1.0, corner_hz)
+        scale = (checked("in-band noise", "V", rms_v) / shape.in_band_rms(low_hz, bandwidth_hz)) ** 2
+        return cls(shape.frequencies_hz, tuple(scale * value for value in shape.density_v2_per_hz))
 
     def density(self, frequencies):
         f = np.asarray(self.frequencies_hz, dtype=float)

@@ -95,8 +95,8 @@ def planned_loop(target, topology):
                         threshold_v=number(plan, "threshold_v", "plan", positive=True),
                         fall_s=number(plan, "fall_s", "plan", positive=True))
         # the OTA's in-band noise, white with a flicker rise below the corner, scaled to the planned figure
-        shape = NoiseSpectrum.flicker(1.0, get("ota_corner_hz", positive=True))
-        scale = (get("ota_noise_uv", low=0.0) * 1e-6 / shape.in_band_rms(10.0, target.bandwidth_hz)) ** 2
+        ota = NoiseSpectrum.flicker_in_band(get("ota_noise_uv", low=0.0) * 1e-6,
+                                            get("ota_corner_hz", positive=True), target.bandwidth_hz)
         integrators.append(Integrator(
             ci_f=ci,
             dc_gain=10 ** (get("dc_gain_db", positive=True) / 20),
@@ -109,7 +109,7 @@ def planned_loop(target, topology):
             injection_mismatch=get("injection_mismatch", low=0.0),
             noise_sampling_v2=ktc(cs, temperature),
             noise_integrating_v2=ktc(cs, temperature),
-            ota_noise=NoiseSpectrum(shape.frequencies_hz, tuple(scale * d for d in shape.density_v2_per_hz)),
+            ota_noise=ota,
             settling=Settling(gm_s=get("gm_s", positive=True), load_f=get("load_f", low=0.0),
                               switch_ohm=get("switch_ohm", low=0.0), phase_s=get("phase_s", positive=True)),
         ))

@@ -85,12 +85,6 @@ def _both(loop, **changes):
     return replace(loop, integrators=tuple(replace(model, **changes) for model in loop.integrators))
 
 
-def _flicker(in_band_uv, corner_hz, bandwidth_hz):
-    shape = NoiseSpectrum.flicker(1.0, corner_hz)
-    scale = (in_band_uv * 1e-6 / shape.in_band_rms(10.0, bandwidth_hz)) ** 2
-    return NoiseSpectrum(shape.frequencies_hz, tuple(scale * value for value in shape.density_v2_per_hz))
-
-
 def sensitivity_cases(target, planned):
     """(group, setting, loop): one error of the first integrator at a time, the rest ideal."""
     ideal = _ideal(target)
@@ -116,13 +110,13 @@ def sensitivity_cases(target, planned):
         cases.append(("capacitor mismatch, sigma", f"{mismatch * 100:g} %", replace(ideal, cap_mismatch=mismatch)))
     for uv in (4.0, 8.0, 12.0, 20.0, 39.0):
         cases.append(("first-OTA noise in band, 20 kHz corner", f"{uv:g} uV",
-                      _first(ideal, ota_noise=_flicker(uv, 2e4, target.bandwidth_hz))))
+                      _first(ideal, ota_noise=NoiseSpectrum.flicker_in_band(uv * 1e-6, 2e4, target.bandwidth_hz))))
     for cs in (0.25e-12, 0.5e-12, 1e-12, 2e-12):
         noise = ktc(cs, HOT_K)
         cases.append(("kT/C of both phases at 125 C, Cs", f"{cs * 1e12:g} pF",
                       _first(ideal, noise_sampling_v2=noise, noise_integrating_v2=noise)))
     nmos = _first(ideal, noise_sampling_v2=ktc(1e-12, HOT_K), noise_integrating_v2=ktc(1e-12, HOT_K),
-                  ota_noise=_flicker(39.0, 2e4, target.bandwidth_hz))
+                  ota_noise=NoiseSpectrum.flicker_in_band(39e-6, 2e4, target.bandwidth_hz))
     cases.append(("NMOS pair 10/0.5 (39 uV) with kT/C of 1 pF", "review finding 2", nmos))
     cases.append(("all planned errors", "design/sdm2/target.toml", planned))
     return cases
