@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TB_NETLISTS := $(BENCHES:%=build/tb/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds test pytest signoff gain-check loop loop-speed loop-study clean check-env
+.PHONY: all netlists gds test pytest signoff gain-check loop blocks loop-speed loop-study clean check-env
 
 all: netlists gds
 
@@ -47,6 +47,10 @@ gain-check: build/tb/ota_dc.spice
 # behavioural loop of the proving block: design record, speed, studies of doc/loop_study.md
 loop:
 	$(PYTHON) -m roctane.cli loop design/sdm2/target.toml
+
+# step two: block specifications, with step one again; design/sdm2/blocks.toml and report.md
+blocks: check-env
+	$(PYTHON) -m roctane.cli blocks design/sdm2/target.toml --jobs $$(nproc)
 
 loop-speed:
 	$(PYTHON) -m roctane.loop.speed

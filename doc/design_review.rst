@@ -22,15 +22,20 @@ Plan review
      - Mid-rail switches of nfet_01v8 and pfet_01v8 reach 860 kOhm at ss, -40 C, 1.62 V.
      - serious
      - Mid-rail switches are LVT; virtual-ground switches are NMOS; step two sweeps Ron at twelve points.
-     - The CMFB switches of ``ota_fc`` are LVT transmission gates (in place). Ron sweep test: step two.
-       ``int1_settle`` and ``mod_tran`` at the -40 C, 1.62 V points: steps five and six.
+     - The CMFB switches of ``ota_fc`` are LVT transmission gates (in place). The twelve-point Ron sweep
+       (``roctane/blocks/switches.py``) reads the standard gate at 786 kOhm there, the worst of its points
+       (``tests/test_blocks_switches.py``, in place). The kit has no LVT pfet below L = 0.35 um, so the LVT
+       gate of the same sizes is an expected failure (``roctane:step2:lvt_gate_same_size``); with a 2/0.35
+       pfet it reads 12.7 kOhm (in place). ``int1_settle`` and ``mod_tran`` at the -40 C, 1.62 V points:
+       steps five and six.
    * - 2
      - Flicker noise was missing from the budget and the loop; an NMOS pair of 10/0.5 gave 39 uV in band.
      - serious
-     - 12 uV in-band limit on the first OTA; PMOS input pair with long folding sinks; the SNDR bench injects
+     - In-band limit on the first OTA; PMOS input pair with long folding sinks; the SNDR bench injects
        the .noise spectrum.
-     - ``ota_dc`` prints ``noise_uv`` (.noise, 10 Hz to 10 kHz) at every corner point after extraction
-       (in place). The loop case with the small NMOS pair reports 79.5 dB
+     - Step two derives the limit from the noise budget: 10.76 uV, below the plan's 12 uV because the loop's
+       peak SQNR is 84.9 dB (``design/sdm2/report.md``, in place). ``ota_dc`` prints ``noise_uv`` (.noise,
+       10 Hz to 10 kHz) at every corner point after extraction (in place). The loop case with the small NMOS pair reports 79.5 dB
        (``test_small_nmos_pair_fails_the_sndr_row``, in place). SNDR bench: step seven.
    * - 3
      - A DC-gain bench without a DC loop rails the output under mismatch, so a good OTA fails
@@ -44,7 +49,10 @@ Plan review
      - The kT/C formula and the static .noise case differ by exactly 2.
      - serious
      - Two phase terms, each checked by its own .noise case.
-     - kT/C test and ``ktc_factor_two``: step two (``roctane:step2:ktc_noise``).
+     - ``tests/test_blocks_ktc.py`` runs both .noise cases (in place). The kit's on switch gives 0.874 of
+       kT/C, so the plain 10 % comparison is an expected failure (``roctane:step2:ktc_noise_kit``). The
+       comparison with the kit's own channel-noise factor passes, fails for the formula times 2 and times
+       0.5, and is the ``ktc_factor_two`` fault's test (in place; doc/blocks.md).
    * - 5
      - Free-running bitstreams part within a few hundred cycles and cannot tell a broken circuit.
      - serious
@@ -89,13 +97,16 @@ Plan review
    * - 12
      - Switch on-resistance was never sized or measured.
      - moderate
-     - Step three sizes switches; the SNDR bench reads Ron from the extracted ``sc_int1``.
-     - Steps three and seven.
+     - Step two derives a limit for each switch and sweeps it at all twelve points; step three sizes the
+       switches; the SNDR bench reads Ron from the extracted ``sc_int1``.
+     - Limits and sweeps in ``design/sdm2/report.md`` by ``make blocks`` (in place). Steps three and seven.
    * - 13
      - OTA sizes were held in two places.
      - moderate
      - Sizes live only in the schematic; the layout reads them from the netlist.
-     - ``tests/test_ota_fc_layout.py`` compares schematic and GDS sizes (in place). Design record: step two.
+     - ``tests/test_ota_fc_layout.py`` compares schematic and GDS sizes (in place). The design record of
+       step two (``design/sdm2/``) holds specifications only, no sizes (in place). Sizes quoted from the
+       netlist: step three.
    * - 14
      - The SNDR command per run was too slow.
      - moderate
@@ -201,7 +212,9 @@ doc/ota_fc.md.
        at 0.61 V, where the first phi2 kick takes the summing node.
      - minor
      - Step three sizes these switches over 0.45 V plus the kick, or uses nfet_01v8_lvt.
-     - ``roctane:review3:virtual_ground_switch``.
+     - Step two computes a kick of 450 mV at the first integrator, so the summing node spans -0.10 V to
+       1.05 V, and an nfet_01v8_lvt 1/0.15 reads 112 MOhm at 1.05 V, ss, -40 C, 1.62 V
+       (``design/sdm2/report.md``). Sizing: ``roctane:review3:virtual_ground_switch``.
    * - A6
      - The LVT pair has a larger offset: sigma 1.67 mV against 1.08 mV for pfet_01v8 of the same size.
      - minor

@@ -34,6 +34,26 @@ def loop_command(args):
     return 0
 
 
+def blocks_command(args):
+    from roctane.blocks import step
+    from roctane.spice import SpiceError
+
+    if args.jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    command = f"roctane blocks {args.target}"
+    try:
+        result, lines = step.run(args.target, command, jobs=args.jobs, work=args.work, write=not args.print_only)
+    except step.ERRORS as error:
+        print(f"error: {args.target}: {error}", file=sys.stderr)
+        return 2
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 1 if result.misses else 0
+
+
 def report(target, topology, settings, runs):
     from roctane.loop import plan
 
@@ -83,6 +103,16 @@ def main(argv=None):
     loop.add_argument("target", help="the target's TOML file, e.g. design/sdm2/target.toml")
     loop.add_argument("--print-only", action="store_true", help="write no loop.toml")
     loop.set_defaults(run=loop_command)
+    blocks = commands.add_parser("blocks", help="run steps one and two of a target",
+                                 description="Run the behavioural loop of a target (step one), derive the block "
+                                 "specifications and confirm each by a loop run with that block at its limit "
+                                 "(step two). Writes loop.toml, blocks.toml and report.md beside the target, and "
+                                 "exits 1 when a confirmation run or a planned figure misses its limit.")
+    blocks.add_argument("target", help="the target's TOML file, e.g. design/sdm2/target.toml")
+    blocks.add_argument("--jobs", type=int, default=1, help="worker processes for loop sweeps and ngspice runs")
+    blocks.add_argument("--work", default="build/blocks", help="folder for the ngspice run folders")
+    blocks.add_argument("--print-only", action="store_true", help="write no record")
+    blocks.set_defaults(run=blocks_command)
     args = parser.parse_args(argv)
     return args.run(args)
 

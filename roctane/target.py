@@ -26,6 +26,7 @@ class Target:
     vrefn_v: float
     loop: dict           # the [loop] table, checked by the loop
     plan: dict           # the [plan] tables, checked by the loop
+    extra: dict = None   # [budget] and [common_mode], checked by step two
 
     @property
     def vref_v(self):
@@ -33,7 +34,7 @@ class Target:
         return self.vrefp_v - self.vrefn_v
 
 
-TOP_KEYS = ("name", "target", "full_scale", "loop", "plan")
+TOP_KEYS = ("name", "target", "full_scale", "loop", "plan", "budget", "common_mode")
 TARGET_KEYS = ("fs_hz", "osr", "bandwidth_hz", "peak_sndr_db", "supply_v", "temperature_c", "corners")
 FULL_SCALE_KEYS = ("vrefp_v", "vrefn_v")
 
@@ -130,4 +131,5 @@ def load(path):
     return Target(path=path, name=name, fs_hz=float(fs), osr=osr, bandwidth_hz=float(bandwidth),
                   peak_sndr_db=float(peak_sndr), supply_v=supply, temperature_c=temperature,
                   corners=tuple(corners), vrefp_v=float(vrefp), vrefn_v=float(vrefn),
-                  loop=loop, plan=data.get("plan", {}))
+                  loop=loop, plan=data.get("plan", {}),
+                  extra={key: data[key] for key in ("budget", "common_mode") if key in data})

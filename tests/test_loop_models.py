@@ -6,7 +6,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer, Settling, Switch,
-                                 charge_injection, distortion_coefficients, from_mapping, ktc, leak,
+                                 charge_injection, distortion_coefficients, from_mapping, leak,
                                  settling_error, shaped_noise, time_constants)
 from roctane.loop.spectrum import power_spectrum
 
@@ -406,24 +406,6 @@ def test_slower_gate_injects_less_onto_a_small_c_int():
 def test_charge_injection_refuses_garbled_capacitors(c_sample, c_int):
     with pytest.raises(ParameterError):
         charge_injection(build(Switch), c_sample, c_int)
-
-
-# KT/C
-
-def test_ktc_by_hand():
-    assert ktc(1e-12, 300.0) == pytest.approx(4.1419e-9, abs=0, rel=1e-4)
-    assert math.sqrt(ktc(1e-12, 300.0)) == pytest.approx(64.36e-6, abs=0, rel=1e-3)
-    assert ktc(TINY, 300.0) > 0
-
-
-@pytest.mark.parametrize("capacitance, temperature", [
-    (0.0, 300.0), (-1e-12, 300.0), (math.nan, 300.0), (1e-12, 0.0), (1e-12, -300.0), (1e-12, math.nan),
-    (math.inf, 300.0),
-    (1e-12, math.inf),
-])
-def test_ktc_refuses_garbled_inputs(capacitance, temperature):
-    with pytest.raises(ParameterError):
-        ktc(capacitance, temperature)
 
 
 # NOISE SPECTRUM

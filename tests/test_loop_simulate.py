@@ -6,7 +6,8 @@ import pytest
 
 from roctane import target as targets
 from roctane.loop import algebra, plan, spectrum
-from roctane.loop.models import Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer, ktc
+from roctane.blocks.ktc import integrating_v2, sampling_v2
+from roctane.loop.models import Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer
 from roctane.loop.simulate import Sweep, _slew_and_settle, _slewing_plan, simulate, sweep
 from roctane.loop.topology import Branch, cascade, feedforward2, quantizer_only
 
@@ -186,7 +187,8 @@ def test_peak_sndr_holds_from_one_seed_set_to_another():
 def test_small_nmos_pair_fails_the_sndr_row():
     """Design review finding 2: 39 uV of flicker-dominated OTA noise with kT/C of 1 pF at 125 C is below 80 dB."""
     ota = NoiseSpectrum.flicker_in_band(39e-6, 2e4, BAND)
-    loop = first_only(ideal(), ota_noise=ota, noise_sampling_v2=ktc(1e-12, 398.15), noise_integrating_v2=ktc(1e-12, 398.15))
+    loop = first_only(ideal(), ota_noise=ota, noise_sampling_v2=sampling_v2(1e-12, 398.15),
+                     noise_integrating_v2=integrating_v2(1e-12, 398.15))
     result = sweep(feedforward2(), loop, NEAR_PEAK, TONE, BAND)
     assert result.peak_db < 80.0
 

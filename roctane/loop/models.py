@@ -196,13 +196,6 @@ def charge_injection(switch, c_sample, c_int):
 
 # NOISE
 
-def ktc(capacitance, temperature_k):
-    """kT/C in V^2 of one capacitor, one side, one phase."""
-    capacitance = checked("kT/C capacitance", "F", capacitance, positive=True)
-    temperature_k = checked("kT/C temperature", "K", temperature_k, positive=True)
-    return BOLTZMANN * temperature_k / capacitance
-
-
 @dataclass(frozen=True)
 class NoiseSpectrum:
     """One-sided input-referred noise density in V^2/Hz, white or given at frequencies (log-log interpolated)."""

@@ -1,9 +1,10 @@
 """The loop of a target: its topology, its run settings and the circuit models of its planned blocks."""
 from dataclasses import dataclass
 
+from roctane.blocks import ktc
 from roctane.loop import spectrum
 from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, Quantizer, Settling, Switch, charge_injection,
-                                 distortion_coefficients, ktc)
+                                 distortion_coefficients)
 from roctane.loop.topology import TOPOLOGIES, feedforward2
 from roctane.target import TargetError, number
 
@@ -107,8 +108,8 @@ def planned_loop(target, topology):
                                                get("hd_amplitude_v", positive=True)),
             injection_v=charge_injection(switch, cs, ci),
             injection_mismatch=get("injection_mismatch", low=0.0),
-            noise_sampling_v2=ktc(cs, temperature),
-            noise_integrating_v2=ktc(cs, temperature),
+            noise_sampling_v2=ktc.sampling_v2(cs, temperature),
+            noise_integrating_v2=ktc.integrating_v2(cs, temperature),
             ota_noise=ota,
             settling=Settling(gm_s=get("gm_s", positive=True), load_f=get("load_f", low=0.0),
                               switch_ohm=get("switch_ohm", low=0.0), phase_s=get("phase_s", positive=True)),

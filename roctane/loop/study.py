@@ -8,8 +8,9 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from roctane import target as targets
+from roctane.blocks.ktc import integrating_v2, sampling_v2
 from roctane.loop import plan, spectrum
-from roctane.loop.models import Integrator, NoiseSpectrum, distortion_coefficients, ktc, time_constants
+from roctane.loop.models import Integrator, NoiseSpectrum, distortion_coefficients, time_constants
 from roctane.loop.simulate import sweep
 from roctane.loop.topology import feedforward2, with_capacitor_ratio
 
@@ -112,10 +113,11 @@ def sensitivity_cases(target, planned):
         cases.append(("first-OTA noise in band, 20 kHz corner", f"{uv:g} uV",
                       _first(ideal, ota_noise=NoiseSpectrum.flicker_in_band(uv * 1e-6, 2e4, target.bandwidth_hz))))
     for cs in (0.25e-12, 0.5e-12, 1e-12, 2e-12):
-        noise = ktc(cs, HOT_K)
         cases.append(("kT/C of both phases at 125 C, Cs", f"{cs * 1e12:g} pF",
-                      _first(ideal, noise_sampling_v2=noise, noise_integrating_v2=noise)))
-    nmos = _first(ideal, noise_sampling_v2=ktc(1e-12, HOT_K), noise_integrating_v2=ktc(1e-12, HOT_K),
+                      _first(ideal, noise_sampling_v2=sampling_v2(cs, HOT_K),
+                             noise_integrating_v2=integrating_v2(cs, HOT_K))))
+    nmos = _first(ideal, noise_sampling_v2=sampling_v2(1e-12, HOT_K),
+                  noise_integrating_v2=integrating_v2(1e-12, HOT_K),
                   ota_noise=NoiseSpectrum.flicker_in_band(39e-6, 2e4, target.bandwidth_hz))
     cases.append(("NMOS pair 10/0.5 (39 uV) with kT/C of 1 pF", "review finding 2", nmos))
     cases.append(("all planned errors", "design/sdm2/target.toml", planned))

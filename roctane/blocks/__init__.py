@@ -1,0 +1,1 @@
+"""Step two: block specifications of a modulator target."""

@@ -1,0 +1,198 @@
+"""Step two of a target: every block specification with the figures it came from."""
+import math
+from dataclasses import dataclass
+
+from roctane.blocks import ktc, specs
+from roctane.loop import plan
+from roctane.target import TargetError
+
+SETTLED_WINDOW_V = 0.05   # a node that settles to a fixed level is swept this far either side
+REFERENCE_N = ("nfet_01v8_lvt", 1.0, 0.15)   # kind, W, L in um of the sweep's reference switches
+REFERENCE_P = ("pfet_01v8_lvt", 2.0, 0.35)   # the kit's pfet_01v8_lvt starts at L = 0.35 um
+
+
+@dataclass(frozen=True)
+class IntegratorSpec:
+    name: str
+    cs_f: float
+    ci_f: float
+    parasitic_f: float
+    load_f: float
+    branch_gain: float
+    dc_gain_db: float
+    dc_gain_loop_db: float      # from the zero shift alone
+    dc_gain_basis: str
+    swing_v: float
+    largest_output_v: float     # step one, planned blocks, a side, up to the peak level
+    settling: specs.Settling
+    sampling_switch_ohm: float  # both sampling switches in series
+    summing_range_v: tuple      # settled summing node
+    kick_v: float
+    step_left_v: float          # largest move of the left plate of Cs into the integrating phase
+
+
+@dataclass(frozen=True)
+class SwitchSpec:
+    name: str
+    integrator: str
+    phase: str
+    node: str
+    kind: str                   # "n" for an nfet alone, "tg" for a transmission gate
+    range_v: tuple
+    limit_ohm: float
+    basis: str
+    kicked_range_v: tuple = None
+
+
+@dataclass(frozen=True)
+class Spec:
+    budget: specs.Budget
+    common_mode: specs.CommonMode
+    temperature_hot_k: float
+    noise: specs.NoiseBudget
+    cs_min_f: float             # first integrator, from kT/C
+    ota1_noise_v: float         # rms in band, differential, input-referred
+    second_factor: float        # second integrator's white noise to the modulator input
+    cs2_min_f: float
+    ota2_noise_v: float
+    jitter_tone_hz: float
+    jitter_amplitude_v: float
+    jitter_rms_s: float
+    sampling_error: float
+    timing: specs.Timing
+    integrators: tuple
+    switches: tuple
+
+
+def branch_gain(topology, state):
+    return sum(branch.gain for branch in topology.branches_into(state))
+
+
+def largest_step_v(topology, state, vref_v, swings):
+    """Largest single-cycle move of an integrator's output, a side: every signal of its branches at its most,
+    the input at full scale against a DAC of the opposite sign."""
+    most = {"u": vref_v, "v": vref_v}
+    for name, swing in zip(topology.states, swings):
+        most[name] = most[name + "+"] = 2 * swing
+    total = 0.0
+    for branch in topology.branches_into(state):
+        total += branch.gain * sum(abs(weight) * most[signal] for signal, weight in branch.signals)
+    return total / 2
+
+
+def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
+    """The specifications of step two from the target and three figures of step one: the peak level and SQNR of
+    the ideal loop, and the largest output a side of each integrator of the planned loop up to its peak."""
+    if topology.name != "feedforward2":
+        raise TargetError(f"step two knows the blocks of feedforward2 only, not {topology.name}")
+    budget = specs.budget_of(target)
+    common_mode = specs.common_mode_of(target)
+    loop = plan.planned_loop(target, topology)
+    if len(largest_v) != len(topology.states):
+        raise TargetError(f"step one gave {len(largest_v)} integrator outputs for {len(topology.states)} integrators")
+    hot = ktc.kelvin(target.temperature_c[1])
+
+    # NOISE
+    noise = specs.noise_budget(target.vref_v, peak_level_dbfs, sqnr_db, budget)
+    cs_min = ktc.cs_for(noise.ktc_v2, hot, target.osr)
+    k1 = branch_gain(topology, "x1")
+    factor = specs.second_stage_factor(target.osr, k1)
+    # the second integrator's share is split evenly between its kT/C and its OTA
+    cs2_min = ktc.cs_for(noise.second_v2 / 2 / factor, hot, target.osr) if noise.second_v2 > 0 else 0.0
+    ota2 = math.sqrt(noise.second_v2 / 2 / factor)
+    amplitude = target.vref_v * 10 ** (noise.peak_level_dbfs / 20)
+    jitter = (specs.jitter_limit(noise.jitter_v2, amplitude, target.bandwidth_hz, target.osr)
+              if noise.jitter_v2 > 0 else 0.0)
+
+    # INTEGRATORS
+    largest = tuple(float(value) for value in largest_v)
+    swings = tuple((1 + budget.swing_margin) * value for value in largest)
+    samp_error = specs.sampling_error(target.peak_sndr_db)
+    reference_cm = (target.vrefp_v + target.vrefn_v) / 2
+    side = target.vref_v / 2
+    integrators = []
+    for index, (state, model) in enumerate(zip(topology.states, loop.integrators)):
+        gain = branch_gain(topology, state)
+        cs = gain * model.ci_f
+        if model.settling is None:
+            raise TargetError(f"plan.int{index + 1} has no settling figures")
+        load = model.settling.load_f
+        step = largest_step_v(topology, state, target.vref_v, swings)
+        settling = specs.settle(step, cs, model.ci_f, model.parasitic_f, load, budget.phase_s,
+                                budget.settling_error, budget.gm_over_id, budget.switch_share)
+        loop_gain = 20 * math.log10(specs.gain_for_zero_shift(budget.gain_rise_db, target.osr, gain,
+                                                              model.parasitic_f / model.ci_f))
+        if index == 0:
+            dc_gain = max(loop_gain, budget.first_ota_dc_gain_db)
+            basis = ("the specification's row" if budget.first_ota_dc_gain_db >= loop_gain
+                     else "the zero shift") + f" (zero shift alone {loop_gain:.1f} dB)"
+            summing = (common_mode.ota_input_v + reference_cm - common_mode.input_v[1],
+                       common_mode.ota_input_v + reference_cm - common_mode.input_v[0])
+            # left plate from the input at one extreme to the reference at the other
+            lows = [cm - side for cm in common_mode.input_v]
+            highs = [cm + side for cm in common_mode.input_v]
+            left = max(target.vrefp_v - min(lows), max(highs) - target.vrefn_v)
+        else:
+            dc_gain = loop_gain
+            basis = "the zero shift"
+            summing = (common_mode.ota_input_v, common_mode.ota_input_v)
+            left = swings[index - 1]
+        integrators.append(IntegratorSpec(
+            name=f"int{index + 1}", cs_f=cs, ci_f=model.ci_f, parasitic_f=model.parasitic_f, load_f=load,
+            branch_gain=gain, dc_gain_db=dc_gain, dc_gain_loop_db=loop_gain, dc_gain_basis=basis,
+            swing_v=swings[index], largest_output_v=largest[index], settling=settling,
+            sampling_switch_ohm=specs.sampling_switch_ohm(cs, budget.phase_s, samp_error),
+            summing_range_v=summing, kick_v=specs.kick_v(left, cs, model.ci_f, model.parasitic_f, load),
+            step_left_v=left))
+
+    return Spec(budget=budget, common_mode=common_mode, temperature_hot_k=hot, noise=noise, cs_min_f=cs_min,
+                ota1_noise_v=math.sqrt(noise.ota1_v2), second_factor=factor, cs2_min_f=cs2_min,
+                ota2_noise_v=ota2, jitter_tone_hz=target.bandwidth_hz, jitter_amplitude_v=amplitude,
+                jitter_rms_s=jitter, sampling_error=samp_error,
+                timing=specs.timing(target.fs_hz, budget.phase_s, budget.edge_s),
+                integrators=tuple(integrators),
+                switches=switch_specs(target, common_mode, tuple(integrators)))
+
+
+def switch_specs(target, common_mode, integrators):
+    """Every switch of both integrators, the node it passes and its limit. Mid-rail nodes take LVT gates;
+    the virtual-ground and vcmi switches are nfets, which conduct at the low vcmi at every corner."""
+    first, second = integrators
+    window = SETTLED_WINDOW_V
+    vcmi, vcm = common_mode.ota_input_v, common_mode.output_v
+    side = target.vref_v / 2
+    rows = []
+    for spec, input_node, input_range, left_nodes in (
+            (first, "inp, inn", (common_mode.input_v[0] - side, common_mode.input_v[1] + side),
+             (("dac_p", "vrefp", target.vrefp_v), ("dac_n", "vrefn", target.vrefn_v))),
+            (second, "first integrator outputs", (vcm - first.swing_v, vcm + first.swing_v),
+             (("common", "vcm", vcm),))):
+        sampling = f"half of {spec.sampling_switch_ohm:.0f} Ohm, Cs {spec.cs_f * 1e12:.3g} pF to " \
+                   f"{first_error_text(target)} in the phase"
+        integrating = f"half of {spec.settling.switch_ohm:.0f} Ohm, a share of the OTA's time constant"
+        rows.append(SwitchSpec(f"{spec.name}_input", spec.name, "phi1d", input_node, "tg", input_range,
+                               spec.sampling_switch_ohm / 2, sampling))
+        rows.append(SwitchSpec(f"{spec.name}_bottom", spec.name, "phi1", "vcmi", "n",
+                               (vcmi - window, vcmi + window), spec.sampling_switch_ohm / 2, sampling))
+        for suffix, node, level in left_nodes:
+            rows.append(SwitchSpec(f"{spec.name}_{suffix}", spec.name, "phi2d", node, "tg",
+                                   (level - window, level + window), spec.settling.switch_ohm / 2, integrating))
+        low, high = spec.summing_range_v
+        rows.append(SwitchSpec(f"{spec.name}_virtual_ground", spec.name, "phi2", "summing node", "n",
+                               (low - window, high + window) if low == high else (low, high),
+                               spec.settling.switch_ohm / 2, integrating,
+                               kicked_range_v=(low - spec.kick_v, high + spec.kick_v)))
+    return tuple(rows)
+
+
+def first_error_text(target):
+    return f"{specs.sampling_error(target.peak_sndr_db):.2g}"
+
+
+def reference_devices(kind):
+    """The devices of a switch kind at the sweep's reference size, as (kind, W um, L um) tuples."""
+    if kind == "n":
+        return (REFERENCE_N,)
+    if kind == "tg":
+        return (REFERENCE_N, REFERENCE_P)
+    raise ValueError(f"unknown switch kind '{kind}'")

@@ -1,0 +1,98 @@
+# A short run of the proving block's target for the tests of step two: 16384 points, five levels, one seed.
+name = "sdm2_short"
+
+[target]
+fs_hz = 2.56e6
+osr = 128
+bandwidth_hz = 10e3
+peak_sndr_db = 80.0
+supply_v = [1.62, 1.98]
+temperature_c = [-40.0, 125.0]
+corners = ["tt", "ss", "ff"]
+
+[full_scale]
+# 0 dBFS is a differential sine of vrefp - vrefn = 0.9 V peak
+vrefp_v = 1.35
+vrefn_v = 0.45
+
+[loop]
+topology = "feedforward2"
+k1 = 0.25
+k2 = 0.25
+tone_hz = 1950.0
+levels_dbfs = [-40.0, -12.0, -6.0, -4.0, -3.0]
+seeds = [1]
+points = 16384
+
+[budget]
+noise_below_peak_db = 83.0      # whole in-band noise under the peak input, every corner
+ktc_share = 0.40                # of what quantization leaves; 0.10 stays in reserve
+ota1_share = 0.40
+second_share = 0.05             # kT/C and OTA of the second integrator, referred to the input
+jitter_share = 0.05
+gain_rise_db = 0.1              # in-band rise that one leaky integrator may cause
+first_ota_dc_gain_db = 60.0     # the specification's row
+settling_error = 1e-3
+phase_s = 180e-9
+edge_s = 1e-9
+swing_margin = 0.2
+gm_over_id = 15.0               # input pair, links the slew rate to gm
+switch_share = 0.25             # integrating-path switches against the OTA's time constant
+loop_tolerance_db = 1.0         # peak SNDR a comparator error may cost
+
+[common_mode]
+input_v = [0.75, 1.0]           # inp, inn
+ota_input_v = 0.45              # vcmi
+output_v = 0.9                  # vcm
+
+[plan]
+temperature_c = 125.0           # kT/C at the hottest point
+jitter_rms_s = 1e-9
+cap_mismatch = 1e-3             # relative sigma of a capacitor
+input_cm_v = 0.1                # 1.0 V input common mode against the DAC's 0.9 V
+out_cm_error_v = 0.02
+comparator_offset_v = 5e-3      # at the comparator, after the passive sum
+comparator_hysteresis_v = 2e-3
+mobility_m2_per_vs = 0.03       # switch before the integrator, for charge injection
+cox_f_per_m2 = 8.4e-3
+gate_on_v = 1.62
+threshold_v = 0.95              # vcmi plus the threshold
+fall_s = 1e-9
+
+[plan.int1]
+ci_f = 6.4e-12
+dc_gain_db = 60.0
+parasitic_f = 0.5e-12
+gm_s = 283e-6
+load_f = 2.2e-12
+switch_ohm = 3e3
+phase_s = 180e-9
+slew_v_per_s = 18e6             # a side
+swing_v = 0.3                   # a side
+hd2 = 0.0                       # cancels between the sides
+hd3 = 1e-4                      # assumed, at hd_amplitude_v
+hd_amplitude_v = 0.2
+ota_noise_uv = 10.0             # in band, differential, input-referred
+ota_corner_hz = 2e4
+switch_w_m = 2e-6
+switch_l_m = 0.15e-6
+injection_mismatch = 0.1
+
+[plan.int2]
+ci_f = 2e-12
+dc_gain_db = 60.0
+parasitic_f = 0.25e-12
+gm_s = 140e-6
+load_f = 1.2e-12
+switch_ohm = 4e3
+phase_s = 180e-9
+slew_v_per_s = 9e6
+swing_v = 0.3
+hd2 = 0.0                       # cancels between the sides
+hd3 = 1e-4                      # assumed, at hd_amplitude_v
+hd_amplitude_v = 0.2
+ota_noise_uv = 20.0
+ota_corner_hz = 2e4
+switch_w_m = 1e-6
+switch_l_m = 0.15e-6
+injection_mismatch = 0.1

@@ -1,0 +1,148 @@
+import math
+from dataclasses import replace
+
+import pytest
+
+from roctane import target as targets
+from roctane.blocks import confirm, derive, ktc, record, specs
+from roctane.loop import plan
+from roctane.loop.topology import feedforward2
+from roctane.target import TargetError
+
+SHORT = "tests/cases/blocks/short_target.toml"
+PEAK_LEVEL, SQNR, LARGEST = -4.0, 84.92, (0.2317, 0.1788)
+
+
+@pytest.fixture(scope="module")
+def target():
+    return targets.load(SHORT)
+
+
+def spec_of(target, largest=LARGEST):
+    return derive.specify(target, plan.topology_of(target), PEAK_LEVEL, SQNR, largest)
+
+
+def with_common_mode(target, **changes):
+    table = dict(target.extra["common_mode"], **changes)
+    return replace(target, extra=dict(target.extra, common_mode=table))
+
+
+def test_largest_steps_of_the_proving_loop():
+    topology = feedforward2(0.25, 0.25)
+    # full-scale input against the opposite DAC: 0.25 x (0.9 + 0.9) / 2 a side
+    assert derive.largest_step_v(topology, "x1", 0.9, (0.28, 0.2)) == pytest.approx(0.225)
+    # the first integrator at its swing, 0.25 x 2 x 0.28 / 2
+    assert derive.largest_step_v(topology, "x2", 0.9, (0.28, 0.2)) == pytest.approx(0.07)
+
+
+def test_specify_by_hand(target):
+    spec = spec_of(target)
+    budget = specs.noise_budget(0.9, PEAK_LEVEL, SQNR, spec.budget)
+    assert spec.cs_min_f == pytest.approx(4 * 1.380649e-23 * 398.15 / (128 * budget.ktc_v2), rel=1e-9)
+    assert spec.cs_min_f == pytest.approx(1.487e-12, rel=1e-3)
+    assert spec.ota1_noise_v == pytest.approx(math.sqrt(0.4 * budget.thermal_v2), rel=1e-9)
+    first, second = spec.integrators
+    assert first.cs_f == pytest.approx(1.6e-12) and second.cs_f == pytest.approx(0.5e-12)
+    assert first.dc_gain_db == 60.0 and "specification" in first.dc_gain_basis
+    assert second.dc_gain_db == pytest.approx(20 * math.log10(specs.gain_for_zero_shift(0.1, 128, 0.25, 0.125)))
+    assert first.swing_v == pytest.approx(1.2 * 0.2317) and second.swing_v == pytest.approx(1.2 * 0.1788)
+    assert first.settling.step_v == pytest.approx(0.225)
+    assert second.settling.step_v == pytest.approx(0.25 * 1.2 * 0.2317)
+    assert first.summing_range_v == pytest.approx((0.35, 0.60))
+    assert second.summing_range_v == pytest.approx((0.45, 0.45))
+    assert spec.timing.gap_s == pytest.approx(14.3125e-9)
+
+
+def test_the_hotter_end_sets_kt_c(target):
+    cooler = replace(target, temperature_c=(-40.0, 85.0))
+    assert spec_of(cooler).cs_min_f == pytest.approx(spec_of(target).cs_min_f * (85 + 273.15) / (125 + 273.15))
+
+
+def test_left_plate_step_takes_the_larger_move_in_either_order(target):
+    # input low against vrefp: 1.35 - (0.75 - 0.45) = 1.05 V beats 1.0 + 0.45 - 0.45 = 1.0 V
+    assert spec_of(target).integrators[0].step_left_v == pytest.approx(1.05)
+    # input high against vrefn: 1.1 + 0.45 - 0.45 = 1.1 V beats 1.35 - 0.40 = 0.95 V
+    high = with_common_mode(target, input_v=[0.85, 1.1])
+    assert spec_of(high).integrators[0].step_left_v == pytest.approx(1.1)
+
+
+def test_switches_of_both_integrators(target):
+    spec = spec_of(target)
+    rows = {row.name: row for row in spec.switches}
+    assert sorted(rows) == sorted(["int1_input", "int1_bottom", "int1_dac_p", "int1_dac_n", "int1_virtual_ground",
+                                   "int2_input", "int2_bottom", "int2_common", "int2_virtual_ground"])
+    first, second = spec.integrators
+    assert rows["int1_input"].limit_ohm == pytest.approx(first.sampling_switch_ohm / 2)
+    assert rows["int1_input"].range_v == pytest.approx((0.30, 1.45))
+    assert rows["int1_dac_p"].limit_ohm == pytest.approx(first.settling.switch_ohm / 2)
+    assert rows["int1_virtual_ground"].kind == "n"
+    assert rows["int1_virtual_ground"].range_v == pytest.approx((0.35, 0.60))
+    assert rows["int1_virtual_ground"].kicked_range_v == pytest.approx((0.35 - first.kick_v, 0.60 + first.kick_v))
+    assert rows["int2_input"].range_v == pytest.approx((0.9 - first.swing_v, 0.9 + first.swing_v))
+    assert rows["int2_virtual_ground"].range_v == pytest.approx((0.40, 0.50))
+    assert all(row.kind == "tg" for name, row in rows.items() if "input" in name or "dac" in name)
+
+
+def test_specify_refuses_the_wrong_number_of_outputs(target):
+    with pytest.raises(TargetError, match="2 integrators"):
+        spec_of(target, largest=(0.2,))
+
+
+# COMPARATOR SEARCH
+
+def run(label, peak, swing=(0.2, 0.1)):
+    return confirm.Run(label=label, setting="", peak_db=peak, peak_level_dbfs=-4.0, swing_v=swing, tone_hz=1.0,
+                       bar_db=-math.inf, met=True, levels_dbfs=(-6.0, -4.0, -3.0),
+                       swing_by_level_v=tuple((0.0, value, 9.0) for value in swing))
+
+
+def test_tolerated_stops_just_past_the_tolerance():
+    reference = run("search_planned", 83.0)
+    runs = [reference, run("offset@1", 82.5), run("offset@2", 82.0), run("offset@5", 81.99), run("offset@9", 83.0)]
+    # 82.0 is exactly the tolerance and holds; 81.99 breaks, and nothing after it counts
+    assert confirm.tolerated(runs, "offset", (1, 2, 5, 9), reference, 1.0, (0.3, 0.3)) == 2
+
+
+@pytest.mark.parametrize("swing", [(0.31, 0.1), (0.2, 0.31)])
+def test_tolerated_stops_when_either_integrator_leaves_its_swing(swing):
+    reference = run("search_planned", 83.0)
+    runs = [reference, run("offset@1", 83.0), run("offset@2", 83.0, swing)]
+    assert confirm.tolerated(runs, "offset", (1, 2), reference, 1.0, (0.3, 0.3)) == 1
+
+
+def test_tolerated_reads_the_swing_up_to_the_reference_peak_only():
+    reference = run("search_planned", 83.0)
+    # the 9 V entries lie at -3 dBFS, above the reference's peak level
+    assert confirm.tolerated([reference, run("offset@1", 83.0)], "offset", (1,), reference, 1.0, (0.3, 0.3)) == 1
+
+
+def test_tolerated_fails_without_a_run_or_a_tolerated_value():
+    reference = run("search_planned", 83.0)
+    with pytest.raises(ValueError, match="no run"):
+        confirm.tolerated([reference], "offset", (1,), reference, 1.0, (0.3, 0.3))
+    with pytest.raises(ValueError, match="even"):
+        confirm.tolerated([reference, run("offset@1", 80.0)], "offset", (1,), reference, 1.0, (0.3, 0.3))
+
+
+def test_edge_tone_keeps_its_bins_in_the_band(target):
+    settings = plan.settings_of(target)
+    tone = confirm.edge_tone(target, settings)
+    assert 0.8 * target.bandwidth_hz < tone < target.bandwidth_hz
+
+
+# PLANNED AGAINST LIMITS
+
+@pytest.mark.parametrize("planned, limit, at_least, met", [
+    (60.0, 60.0, True, True), (59.99, 60.0, True, False), (60.01, 60.0, True, True),
+    (10.0, 10.0, False, True), (10.01, 10.0, False, False), (9.99, 10.0, False, True),
+])
+def test_check_sense_and_edge(planned, limit, at_least, met):
+    assert record.Check("figure", planned, limit, "unit", at_least).met is met
+
+
+def test_noise_models_take_the_least_capacitors(target):
+    spec = spec_of(target)
+    first, second = confirm.noise_models(spec, target, (2e4, 2e4))
+    assert first["noise_sampling_v2"] == pytest.approx(ktc.sampling_v2(spec.cs_min_f, 398.15))
+    assert first["ota_noise"].in_band_rms(10.0, 1e4) == pytest.approx(spec.ota1_noise_v, rel=1e-2)
+    assert second["noise_integrating_v2"] == pytest.approx(ktc.integrating_v2(spec.cs2_min_f, 398.15))

@@ -1,0 +1,235 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy.integrate import trapezoid
+
+from roctane.blocks import specs
+from roctane.loop.models import ParameterError, leak, time_constants
+from roctane.loop.simulate import _slew_and_settle, _slewing_plan
+
+BUDGET = specs.Budget(noise_below_peak_db=83.0, ktc_share=0.40, ota1_share=0.40, second_share=0.05,
+                      jitter_share=0.05, gain_rise_db=0.1, first_ota_dc_gain_db=60.0, settling_error=1e-3,
+                      phase_s=180e-9, edge_s=1e-9, swing_margin=0.2, gm_over_id=15.0, switch_share=0.25,
+                      loop_tolerance_db=1.0)
+
+
+# NOISE BUDGET
+
+def test_noise_budget_by_hand():
+    # 0.9 V peak at -4 dBFS: 0.9^2 / 2 * 10^-0.4 = 0.161233 V^2
+    budget = specs.noise_budget(0.9, -4.0, 84.92, BUDGET)
+    assert budget.peak_input_v2 == pytest.approx(0.161233, rel=1e-5)
+    assert budget.quantization_v2 == pytest.approx(5.1934e-10, rel=1e-4)
+    assert budget.total_v2 == pytest.approx(8.0808e-10, rel=1e-4)
+    assert budget.thermal_v2 == pytest.approx(2.8874e-10, rel=1e-3)
+    assert budget.ktc_v2 == pytest.approx(0.40 * 2.8874e-10, rel=1e-3)
+    assert budget.jitter_v2 == pytest.approx(0.05 * 2.8874e-10, rel=1e-3)
+
+
+def test_quantization_that_fills_the_budget_is_refused():
+    assert specs.noise_budget(0.9, -4.0, 83.01, BUDGET).thermal_v2 > 0
+    with pytest.raises(specs.SpecError, match="fills the noise budget"):
+        specs.noise_budget(0.9, -4.0, 83.0, BUDGET)
+    with pytest.raises(specs.SpecError):
+        specs.noise_budget(0.9, -4.0, 82.99, BUDGET)
+
+
+@pytest.mark.parametrize("vref, level, sqnr", [(0.0, -4.0, 85.0), (0.9, math.nan, 85.0), (0.9, -4.0, -1.0),
+                                               ("0.9", -4.0, 85.0)])
+def test_noise_budget_refuses_garbled_figures(vref, level, sqnr):
+    with pytest.raises(ParameterError):
+        specs.noise_budget(vref, level, sqnr, BUDGET)
+
+
+def test_second_stage_factor_against_the_band_integral():
+    osr, k1 = 128, 0.25
+    band = np.linspace(0.0, math.pi / osr, 200001)
+    referred = trapezoid(np.abs(1 - np.exp(-1j * band)) ** 2 / k1 ** 2, band) / math.pi
+    own = 1 / osr
+    assert specs.second_stage_factor(osr, k1) == pytest.approx(referred / own, rel=1e-3)
+    assert specs.second_stage_factor(osr, k1) == pytest.approx(3.2128e-3, rel=1e-4)
+
+
+def test_jitter_limit_inverts_the_in_band_jitter_noise():
+    amplitude, tone, sigma = 0.5678, 1e4, 1.7e-9
+    noise = (amplitude * 2 * math.pi * tone * sigma) ** 2 / (2 * 128)
+    assert specs.jitter_limit(noise, amplitude, tone, 128) == pytest.approx(sigma, rel=1e-12)
+    # four times the noise, twice the jitter
+    assert specs.jitter_limit(4 * noise, amplitude, tone, 128) == pytest.approx(2 * sigma, rel=1e-12)
+
+
+# DC GAIN
+
+def test_gain_for_zero_shift_by_hand():
+    # delta = (pi / 128) sqrt(0.6 (10^0.01 - 1)) = 2.9016e-3; A = 0.25 / delta - 1 - 0.25 - 0.078125
+    gain = specs.gain_for_zero_shift(0.1, 128, 0.25, 0.078125)
+    assert gain == pytest.approx(84.83, rel=1e-3)
+    assert 20 * math.log10(gain) == pytest.approx(38.57, abs=0.01)
+
+
+def test_gain_for_zero_shift_against_the_leaky_ntf():
+    """The pole that leak() gives at that gain raises the exact band integral of the NTF by a little less than
+    the allowed rise, because the closed form takes |1 - p z^-1|^2 as w^2 + delta^2 where it is nearer
+    p w^2 + delta^2. A factor of 2 in delta would give four times the rise."""
+    osr, branch, parasitic = 128, 0.25, 0.078125
+    for rise_db in (0.1, 1.0):
+        gain = specs.gain_for_zero_shift(rise_db, osr, branch, parasitic)
+        pole, _ = leak(gain, branch, parasitic)
+        band = np.linspace(0.0, math.pi / osr, 20001)
+        z = np.exp(-1j * band)
+        ideal = trapezoid(np.abs(1 - z) ** 4, band)
+        leaky = trapezoid(np.abs(1 - z) ** 2 * np.abs(1 - pole * z) ** 2, band)
+        assert 0.85 * rise_db < 10 * math.log10(leaky / ideal) <= rise_db
+
+
+# SETTLING
+
+def test_unsettled_without_slewing_is_the_exponential_share():
+    assert specs.unsettled(0.1, 1e9, 20e-9, 0.0, 180e-9) == pytest.approx(0.1 * math.exp(-9), rel=1e-12)
+
+
+def test_unsettled_with_slewing_by_hand():
+    # linear range 4 V/us x 20 ns = 80 mV; a 0.2 V step slews 120 mV in 30 ns and settles for 150 ns
+    left = specs.unsettled(0.2, 4e6, 20e-9, 0.0, 180e-9)
+    assert left == pytest.approx(0.08 * math.exp(-150 / 20), rel=1e-9)
+
+
+def test_unsettled_when_the_phase_ends_while_slewing():
+    assert specs.unsettled(1.0, 4e6, 20e-9, 0.0, 180e-9) == pytest.approx(1.0 - 0.72, rel=1e-12)
+
+
+def test_unsettled_agrees_with_the_loop_integrator():
+    step, slew, tau1, tau2, phase = 0.225, 3.9e6, 24e-9, 3e-9, 180e-9
+    kept = 1 - (math.exp(-phase / tau1) + math.exp(-phase / tau2))
+    plan = _slewing_plan(np.array([slew]), np.array([phase]), np.array([[tau1, tau2]]), np.array([kept]))
+    moved = _slew_and_settle(np.full((1, 1, 1, 1), step), *plan)
+    assert step - float(moved.ravel()[0]) == pytest.approx(specs.unsettled(step, slew, tau1, tau2, phase), rel=1e-9)
+
+
+def test_settle_against_a_single_pole_by_hand():
+    """With no switch resistance A.9 is one pole, C_eff / (beta gm), and the slewing part is closed-form."""
+    cs, ci, cp, cl, step, phase, error, gm_over_id = 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 0.225, 180e-9, 1e-3, 15.0
+    beta = ci / (ci + cs + cp)
+    load = cl + ci * (cs + cp) / (ci + cs + cp)
+    linear = 1 / (beta * gm_over_id)                 # slew rate times tau
+    tau = phase / ((step / linear - 1) + math.log(linear / (error * step)))
+    result = specs.settle(step, cs, ci, cp, cl, phase, error, gm_over_id, switch_share=1e-12)
+    assert result.beta == pytest.approx(beta)
+    assert result.load_effective_f == pytest.approx(load)
+    assert result.tau_s == pytest.approx(tau, rel=1e-4)
+    assert result.gm_s == pytest.approx(load / (beta * tau), rel=1e-4)
+    assert result.slew_v_per_s == pytest.approx(linear / tau, rel=1e-4)
+    assert result.gbw_hz == pytest.approx(result.gm_s / (2 * math.pi * load), rel=1e-9)
+    assert result.tail_a == pytest.approx(2 * result.gm_s / gm_over_id, rel=1e-9)
+    assert result.error == pytest.approx(error, rel=1e-6)
+
+
+def test_settle_with_switches_needs_more_gm_and_meets_the_error():
+    alone = specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 180e-9, 1e-3, 15.0, switch_share=1e-12)
+    shared = specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 180e-9, 1e-3, 15.0, switch_share=0.25)
+    assert shared.gm_s > alone.gm_s
+    assert shared.switch_ohm == pytest.approx(0.25 * shared.tau_s / 1.6e-12, rel=1e-9)
+    tau1, tau2 = time_constants(shared.gm_s, 2.2e-12, 0.5e-12, 6.4e-12, 1.6e-12, shared.switch_ohm)
+    assert specs.unsettled(0.225, shared.slew_v_per_s, tau1, tau2, 180e-9) / 0.225 <= 1e-3 * (1 + 1e-6)
+    # a tenth less gm misses the error
+    less = 0.9 * shared.gm_s
+    tau1, tau2 = time_constants(less, 2.2e-12, 0.5e-12, 6.4e-12, 1.6e-12, 0.25 * shared.tau_s / 0.9 / 1.6e-12)
+    assert specs.unsettled(0.225, 0.9 * shared.slew_v_per_s, tau1, tau2, 180e-9) / 0.225 > 1e-3
+
+
+def test_settle_refuses_a_step_no_gm_can_settle():
+    with pytest.raises(specs.SpecError, match="settles"):
+        specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 1e-15, 1e-3, 15.0, 0.25)
+
+
+def test_sampling_error_and_switches_by_hand():
+    # (80 - 1.76) / 6.02 = 12.997 bits, half an LSB 2^-13.997
+    assert specs.sampling_error(80.0) == pytest.approx(6.1176e-5, rel=1e-4)
+    assert specs.sampling_switch_ohm(1.6e-12, 180e-9, 6.1176e-5) == pytest.approx(11596, rel=1e-3)
+
+
+def test_kick_by_hand():
+    # 1.05 V x 1.6 / (1.6 + 0.5 + 6.4 x 2.2 / 8.6)
+    assert specs.kick_v(1.05, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12) == pytest.approx(0.44954, rel=1e-4)
+    assert specs.kick_v(1.05, 1.6e-12, 6.4e-12, 0.5e-12, 0.0) == pytest.approx(1.05 * 1.6 / 2.1, rel=1e-9)
+
+
+# TIMING
+
+def test_timing_by_hand():
+    timing = specs.timing(2.56e6, 180e-9, 1e-9)
+    assert timing.gap_s == pytest.approx(14.3125e-9, rel=1e-9)
+    assert timing.decision_s == pytest.approx(13.3125e-9, rel=1e-9)
+
+
+def test_a_phase_that_leaves_no_gap_is_refused():
+    assert specs.timing(2.56e6, 193.3e-9, 1e-9).gap_s > 1e-9
+    with pytest.raises(specs.SpecError, match="no non-overlap gap"):
+        specs.timing(2.56e6, 193.4e-9, 1e-9)
+
+
+# BUDGET AND COMMON-MODE TABLES
+
+class FakeTarget:
+    fs_hz = 2.56e6
+    supply_v = (1.62, 1.98)
+
+    def __init__(self, budget=None, common_mode=None):
+        self.extra = {}
+        if budget is not None:
+            self.extra["budget"] = budget
+        if common_mode is not None:
+            self.extra["common_mode"] = common_mode
+
+
+TABLE = {"noise_below_peak_db": 83.0, "ktc_share": 0.4, "ota1_share": 0.4, "second_share": 0.05,
+         "jitter_share": 0.05, "gain_rise_db": 0.1, "first_ota_dc_gain_db": 60.0, "settling_error": 1e-3,
+         "phase_s": 180e-9, "edge_s": 1e-9, "swing_margin": 0.2, "gm_over_id": 15.0, "switch_share": 0.25,
+         "loop_tolerance_db": 1.0}
+
+
+def test_budget_reads_the_table():
+    assert specs.budget_of(FakeTarget(TABLE)) == BUDGET
+
+
+@pytest.mark.parametrize("key", sorted(TABLE))
+def test_budget_names_a_missing_field(key):
+    table = {name: value for name, value in TABLE.items() if name != key}
+    with pytest.raises(ValueError, match=f"budget.{key} is missing"):
+        specs.budget_of(FakeTarget(table))
+
+
+@pytest.mark.parametrize("key, value, named", [
+    ("ktc_share", 1.5, "budget.ktc_share"), ("ota1_share", "0.4", "budget.ota1_share"),
+    ("settling_error", 0.0, "budget.settling_error"), ("phase_s", 200e-9, "budget.phase_s"),
+    ("ktc_share", 0.0, "budget.ktc_share"), ("jitter_share", 0.2, "noise shares add up"),
+    ("unknown", 1.0, "budget.unknown is not a known field"),
+])
+def test_budget_names_a_garbled_field(key, value, named):
+    with pytest.raises(ValueError, match=named):
+        specs.budget_of(FakeTarget(dict(TABLE, **{key: value})))
+
+
+def test_shares_just_inside_and_just_past_one():
+    assert specs.budget_of(FakeTarget(dict(TABLE, jitter_share=0.15))).jitter_share == 0.15
+    with pytest.raises(ValueError, match="add up"):
+        specs.budget_of(FakeTarget(dict(TABLE, jitter_share=0.1501)))
+
+
+def test_budget_table_missing():
+    with pytest.raises(ValueError, match="budget is missing"):
+        specs.budget_of(FakeTarget())
+
+
+def test_common_mode_table():
+    table = {"input_v": [0.75, 1.0], "ota_input_v": 0.45, "output_v": 0.9}
+    assert specs.common_mode_of(FakeTarget(common_mode=table)) == specs.CommonMode((0.75, 1.0), 0.45, 0.9)
+    for key in table:
+        with pytest.raises(ValueError, match=f"common_mode.{key}"):
+            specs.common_mode_of(FakeTarget(common_mode={k: v for k, v in table.items() if k != key}))
+    with pytest.raises(ValueError, match="least, greatest"):
+        specs.common_mode_of(FakeTarget(common_mode=dict(table, input_v=[1.0, 0.75])))
+    with pytest.raises(ValueError, match="common_mode.output_v"):
+        specs.common_mode_of(FakeTarget(common_mode=dict(table, output_v=1.7)))

@@ -6,8 +6,9 @@ with our own klayout.db generators, extract and sign off. The requirements are i
 architecture note of the project; doc/ holds our design notes and the review table.
 
 So far the repository carries the first central cell, the folded-cascode OTA `ota_fc`, from schematic through
-layout, extraction and sign-off, and step one of the tool, the behavioural loop (doc/loop.md, with its studies
-in doc/loop_study.md). What is not built yet is listed in `signoff/pending`.
+layout, extraction and sign-off, and the first two steps of the tool: the behavioural loop (doc/loop.md, with its
+studies in doc/loop_study.md) and the block specifications of a target (doc/blocks.md, with the record of the
+proving block in `design/sdm2/`). What is not built yet is listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -39,8 +40,8 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 
 | Path | Contents |
 |---|---|
-| `roctane/` | the Python package: behavioural loop (`loop/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
-| `design/` | design records, one folder a target; `design/sdm2/target.toml` is the proving block's |
+| `roctane/` | the Python package: behavioural loop (`loop/`), block specifications (`blocks/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
+| `design/` | design records, one folder a target; `design/sdm2/` holds the proving block's target and the generated `loop.toml`, `blocks.toml` and `report.md` |
 | `xschem/` | cell schematics and symbols, testbenches under `xschem/tb/`, the project's `xschemrc` |
 | `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one script a cell), `netlist.py` (size reader) |
 | `signoff/` | `sdm2.toml`, the locked `sdm2.limits.toml`, `pending` |
@@ -57,5 +58,6 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 | `make gain-check` | `ota_fc` DC gain three ways at tt, 27 C, 1.8 V: ac, slow transient, operating-point formula |
 | `make signoff` | `signoff run signoff/sdm2.toml` alone |
 | `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR and swings, written to `design/sdm2/loop.toml` |
+| `make blocks` | `roctane blocks design/sdm2/target.toml`: steps one and two, written to `design/sdm2/loop.toml`, `blocks.toml` and `report.md` (about 2 minutes on 6 cores) |
 | `make loop-speed` | samples per second per core of the proving loop, ideal and with every planned error on |
 | `make loop-study` | the studies of doc/loop_study.md into `build/loop/` |
