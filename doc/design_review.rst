@@ -91,7 +91,8 @@ Plan review
      - One seed and a peak over the sweep make SNDR arbitrary by 1 to 2 dB.
      - moderate
      - 2^17 points, four seeds averaged.
-     - Not met: over eight sets of four seeds the planned loop's peak spreads 0.63 dB (sigma 0.21 dB).
+     - Not met: over eight sets of four seeds the planned loop's peak spreads 0.55 dB (sigma 0.18 dB) with the
+       plan of step two, and spread 0.63 dB with step one's plan.
        ``test_peak_sndr_holds_from_one_seed_set_to_another`` is an expected failure, listed as
        ``roctane:step1:seed_spread``.
    * - 12

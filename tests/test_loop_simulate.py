@@ -170,8 +170,8 @@ def test_unscaled_gains_clip():
     assert held.peak_db < free.peak_db - 3
 
 
-@pytest.mark.xfail(strict=True, reason="the planned loop's peak SNDR spreads 0.63 dB over eight sets of four seeds "
-                   "(sigma 0.21 dB a set); listed as roctane:step1:seed_spread")
+@pytest.mark.xfail(strict=True, reason="the planned loop's peak SNDR spreads 0.55 dB over eight sets of four seeds "
+                   "(sigma 0.18 dB a set); listed as roctane:step1:seed_spread")
 def test_peak_sndr_holds_from_one_seed_set_to_another():
     """Design review finding 11: four seeds averaged move the peak by less than 0.3 dB, over eight seed sets."""
     levels = tuple(float(level) for level in range(-8, 0))

@@ -167,8 +167,8 @@ def switch_specs(target, common_mode, integrators):
              (("dac_p", "vrefp", target.vrefp_v), ("dac_n", "vrefn", target.vrefn_v))),
             (second, "first integrator outputs", (vcm - first.swing_v, vcm + first.swing_v),
              (("common", "vcm", vcm),))):
-        sampling = f"half of {spec.sampling_switch_ohm:.0f} Ohm, Cs {spec.cs_f * 1e12:.3g} pF to " \
-                   f"{first_error_text(target)} in the phase"
+        sampling = (f"half of {spec.sampling_switch_ohm:.0f} Ohm, one RC of Cs {spec.cs_f * 1e12:.3g} pF to "
+                    f"{specs.sampling_error(target.peak_sndr_db):.2g} in the phase")
         integrating = f"half of {spec.settling.switch_ohm:.0f} Ohm, a share of the OTA's time constant"
         rows.append(SwitchSpec(f"{spec.name}_input", spec.name, "phi1d", input_node, "tg", input_range,
                                spec.sampling_switch_ohm / 2, sampling))
@@ -183,10 +183,6 @@ def switch_specs(target, common_mode, integrators):
                                spec.settling.switch_ohm / 2, integrating,
                                kicked_range_v=(low - spec.kick_v, high + spec.kick_v)))
     return tuple(rows)
-
-
-def first_error_text(target):
-    return f"{specs.sampling_error(target.peak_sndr_db):.2g}"
 
 
 def reference_devices(kind):

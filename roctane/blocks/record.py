@@ -138,6 +138,7 @@ def blocks_toml(command, target, spec, runs, switches, checks, offset_v, hystere
                   f'kind = "{"transmission gate" if w.kind == "tg" else "nfet"}"',
                   f"range_v = {_list(w.range_v)}",
                   f"limit_ohm = {w.limit_ohm:.4g}",
+                  f'limit_from = "{w.basis}"',
                   f"reference_ohm = {worst[4]:.4g}       # worst of the corner points, {_device_text(w.kind)}",
                   f'reference_worst = "{worst[0]}, {worst[1]:g} V, {worst[2]:g} C, {worst[3]:.3f} V"',
                   f"width_factor = {result.scale:.3g}"]

@@ -103,8 +103,7 @@ def run(path, command, jobs=1, work="build/blocks", write=True):
     if write:
         from roctane import cli
         folder = Path(target.path).parent
-        (folder / "loop.toml").write_text(cli.record_text(str(path), target, topology, settings, sweeps)
-                                          .replace("roctane loop", "roctane blocks", 1))
+        (folder / "loop.toml").write_text(cli.record_text(command, target, topology, settings, sweeps))
         args = (command, target, result.spec, result.runs, result.switches, result.checks, result.offset_v,
                 result.hysteresis_v)
         (folder / "blocks.toml").write_text(record.blocks_toml(*args))

@@ -115,19 +115,19 @@ charge. We use the forms below.
 
 `roctane loop design/sdm2/target.toml` runs the proving loop twice, with ideal blocks and with the planned
 blocks of the target's [plan] tables, prints peak SQNR, peak SNDR, dynamic range and the largest integrator
-outputs, and writes `design/sdm2/loop.toml`. The planned figures stand until step two derives the block
-specifications.
+outputs, and writes `design/sdm2/loop.toml`. Step two (doc/blocks.md) holds these planned figures against
+the limits it derives, and the first integrator's Ci, OTA noise and phi2 switches were changed to meet them.
 
 | Figure | First integrator | Second integrator | Source |
 |---|---|---|---|
-| Ci, Cs | 4 pF, 1 pF | 2 pF, 0.5 pF | k = 0.25; Cs = 1 pF from the noise budget of the architecture note |
+| Ci, Cs | 6.4 pF, 1.6 pF | 2 pF, 0.5 pF | k = 0.25; Cs above the 1.48 pF that step two derives from kT/C |
 | OTA DC gain | 60 dB | 60 dB | the specification's limit for the first OTA |
 | gm, load, summing node | 283 uS, 2.2 pF, 0.5 pF | 140 uS, 1.2 pF, 0.25 pF | doc/ota_fc.md hand calculation; the second OTA at about half the current |
-| switch resistance in phi2 | 4 kOhm | 4 kOhm | two switches of about 2 kOhm (design review case A5) |
+| switch resistance in phi2 | 3 kOhm | 4 kOhm | two switches in series, below step two's 3.4 kOhm and 11.9 kOhm |
 | slew rate a side | 18 V/us | 9 V/us | doc/ota_fc.md, 40 uA into 2.2 pF |
 | swing a side | 0.3 V | 0.3 V | budget at ss, -40 C, 1.62 V |
 | HD3 at 0.2 V | -80 dB | -80 dB | assumed; HD2 cancels between the sides |
-| in-band OTA noise | 12 uV, 20 kHz corner | 20 uV | the first OTA's noise budget; the second is assumed |
+| in-band OTA noise | 10 uV, 20 kHz corner | 20 uV | below step two's 10.76 uV and 47.4 uV |
 | kT/C | both phases at 125 C | both phases at 125 C | the noise budget |
 | charge injection | 2/0.15 um switch | 1/0.15 um switch | equations 3.22 to 3.25 with the plan's mobility, Cox and gate drive, 10 % mismatch between sides |
 | jitter, mismatch | 1 ns rms, 0.1 % | | assumed |

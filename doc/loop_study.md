@@ -1,9 +1,14 @@
 # Loop study of the proving block
 
 These are the results of step one for `sdm2`. The loop and its models are described in doc/loop.md and the
-algebra in doc/loop_algebra.md. Every table below was printed by the command named with it, on this
-repository's code, with the target `design/sdm2/target.toml`. `make loop-study` runs them all into
-`build/loop/`, and `python -m roctane.loop.study NAME --jobs N` runs one.
+algebra in doc/loop_algebra.md. Every table below was printed by the command named with it, on the code and
+the target `design/sdm2/target.toml` of commit 0560f8e. `make loop-study` runs them all into `build/loop/`, and
+`python -m roctane.loop.study NAME --jobs N` runs one.
+
+Step two later changed three planned figures of the first integrator to meet its own limits (doc/blocks.md):
+Ci from 4 pF to 6.4 pF, the OTA's in-band noise from 12 uV to 10 uV and the phi2 switches from 4 kOhm to
+3 kOhm. With them the planned peak SNDR is 84.10 dB at -3 dBFS (`roctane blocks design/sdm2/target.toml`,
+in `design/sdm2/loop.toml`). The tables below were not run again with the new plan.
 
 All runs use 2^17 points at fs = 2.56 MHz, a 10 kHz band (OSR 128) and four seeds (1 to 4) whose noise powers
 are averaged, unless a table says otherwise.
