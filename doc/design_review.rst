@@ -91,7 +91,7 @@ Plan review
      - One seed and a peak over the sweep make SNDR arbitrary by 1 to 2 dB.
      - moderate
      - 2^17 points, four seeds averaged.
-     - Not met: over eight sets of four seeds the planned loop's peak spreads 0.55 dB (sigma 0.18 dB) with the
+     - Not met: over eight sets of four seeds the planned loop's peak spreads 0.57 dB (sigma 0.20 dB) with the
        plan of step two, and spread 0.63 dB with step one's plan.
        ``test_peak_sndr_holds_from_one_seed_set_to_another`` is an expected failure, listed as
        ``roctane:step1:seed_spread``.
@@ -214,8 +214,10 @@ doc/ota_fc.md.
      - minor
      - Step three sizes these switches over 0.45 V plus the kick, or uses nfet_01v8_lvt.
      - Step two computes a kick of 450 mV at the first integrator, so the summing node spans -0.10 V to
-       1.05 V, and an nfet_01v8_lvt 1/0.15 reads 112 MOhm at 1.05 V, ss, -40 C, 1.62 V
-       (``design/sdm2/report.md``). Sizing: ``roctane:review3:virtual_ground_switch``.
+       1.05 V, where a static sweep reads the nfet_01v8_lvt as open. The switch conducts through its lower
+       terminal while kicked (step two review, S4), so step two holds its limit over 0.35 V to 0.60 V, where
+       2.46/0.15 meets 1.22 kOhm (``design/sdm2/report.md``). Transistor-level check of the kick:
+       ``roctane:review3:virtual_ground_switch``.
    * - A6
      - The LVT pair has a larger offset: sigma 1.67 mV against 1.08 mV for pfet_01v8 of the same size.
      - minor
@@ -231,3 +233,73 @@ The reviewer found no failure in the flicker noise of the LVT pair (8.64 uV agai
 tt, 125 C, 1.62 V), in the stability and speed of the tail-side CMFB loop (unity gain 4.2 MHz to 7.1 MHz,
 phase margin at least 84 degrees), in its start-up from ``vcmfb`` at 0 V or 1.6 V (settled within 20 cycles at
 every point), or in the supply current.
+
+Review of step two
+------------------
+
+One reviewer who had no part in step two read the specification, the plan, doc/blocks.md, the generated
+record and the code of ``roctane/blocks/``, and worked cases with loop runs, a scipy model of the half circuit
+and ngspice runs on the kit, one of them with the planned ``ota_fc`` in the first integrator. The findings
+below were mended in the same change; no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - S1
+     - The settling model (slewing, then both exponentials of 3.19 with unit residues) misses the kick of
+       the summing node through Ci, which first moves the output the wrong way by about the whole step. At
+       the 230 uS it derived for the first integrator the half circuit leaves 1.7 % to 2.3 % after 180 ns,
+       not 0.1 %; a transistor-level run of the planned ``ota_fc`` (283 uS, 40 uA) in the first integrator
+       gave 0.152 % at tt, 27 C and 0.264 % at ss, 125 C, 1.62 V.
+     - serious
+     - The integrating phase of A.9's circuit is solved in time with a square-law pair
+       (``half_circuit_error``), in step two and, tabulated over step sizes, in the loop. The first
+       integrator now needs 322.5 uS and a 43 uA tail; the plan carries 380 uS and 52 uA.
+     - ``test_half_circuit_single_pole_with_the_kick_by_hand``, ``test_half_circuit_against_ngspice``
+       (within 2 %), ``test_settle_counts_the_kick_through_ci`` (in place). ``ota_fc`` as drawn misses the
+       new limit: ``roctane:step3:ota_fc_gm``.
+   * - S2
+     - The planned slew rate (the whole 40 uA tail into 2.2 pF, 18 V/us) was on another basis than step
+       two's rule (half the tail into the effective load, 5.3 V/us).
+     - moderate
+     - The plan gives the tail current, and the loop's slew rate follows from it by the rule of step two.
+     - The tail current is held against its limit in the record (in place).
+   * - S3
+     - Width factors below 1 miss when applied, because Ron does not fall as 1/W: 0.436 of the reference
+       read 7.18 kOhm against a 5.80 kOhm limit, and 0.136 is below the kit's 0.42 um.
+     - moderate
+     - Each switch is swept again at the scaled width until its worst point lies within 5 % under the
+       limit, with 0.42 um as the floor.
+     - The widths and their worst points in ``design/sdm2/blocks.toml`` by ``make blocks`` (in place).
+   * - S4
+     - Sizing the virtual-ground switch over the kicked range would fail a good design: the static sweep
+       reads 112 MOhm at 1.05 V, but a transient at ss, -40 C, 1.62 V with kit switches at the settled-range
+       widths settled to 3.4e-5, because the switch conducts through its lower terminal.
+     - moderate
+     - The limit holds over the settled range; the kicked range is reported only.
+     - Transistor-level check in ``int1_settle``: ``roctane:review3:virtual_ground_switch``.
+   * - S5
+     - The delay of phi1d and phi2d was not in the timing.
+     - minor
+     - ``delay_s`` in the budget: phi2 is high for the delay and the phase; the gap shrinks to 12.3 ns; the
+       decision must be valid one edge before phi2d rises.
+     - ``test_timing_by_hand`` (in place).
+   * - S6
+     - The kT/C comparison with the kit's channel-noise factor ran at one point, so a formula with its
+       temperature or capacitance held fixed passed it.
+     - minor
+     - A second point (ss, -40 C, 1.62 V, Cs = 2 pF, Ci = 3 pF) in its own session.
+     - ``tests/test_blocks_ktc.py``: both points, and the held formulas fail (in place).
+
+The reviewer found sound: the noise budget arithmetic, the second integrator's referral factor against the
+band integral, the jitter limit (confirmed in the loop at 9 kHz), the DC-gain rule (loop runs with either OTA
+at 38.6 dB moved the noise within the seed scatter), the summing-node range and the kick as an upper bound,
+the link of slew rate to gm for ``ota_fc`` (folding sinks equal to the tail), the switch list and kinds, and
+the clock figures. Not reviewed: the sign-off suites of the sweep and the kT/C check, the second integrator at
+transistor level, the CMFB switches, the comparator, mismatch and noise folding.

@@ -22,6 +22,11 @@ def spec_of(target, largest=LARGEST):
     return derive.specify(target, plan.topology_of(target), PEAK_LEVEL, SQNR, largest)
 
 
+@pytest.fixture(scope="module")
+def spec(target):
+    return spec_of(target)
+
+
 def with_common_mode(target, **changes):
     table = dict(target.extra["common_mode"], **changes)
     return replace(target, extra=dict(target.extra, common_mode=table))
@@ -35,8 +40,7 @@ def test_largest_steps_of_the_proving_loop():
     assert derive.largest_step_v(topology, "x2", 0.9, (0.28, 0.2)) == pytest.approx(0.07)
 
 
-def test_specify_by_hand(target):
-    spec = spec_of(target)
+def test_specify_by_hand(spec):
     budget = specs.noise_budget(0.9, PEAK_LEVEL, SQNR, spec.budget)
     assert spec.cs_min_f == pytest.approx(4 * 1.380649e-23 * 398.15 / (128 * budget.ktc_v2), rel=1e-9)
     assert spec.cs_min_f == pytest.approx(1.487e-12, rel=1e-3)
@@ -50,24 +54,23 @@ def test_specify_by_hand(target):
     assert second.settling.step_v == pytest.approx(0.25 * 1.2 * 0.2317)
     assert first.summing_range_v == pytest.approx((0.35, 0.60))
     assert second.summing_range_v == pytest.approx((0.45, 0.45))
-    assert spec.timing.gap_s == pytest.approx(14.3125e-9)
+    assert spec.timing.gap_s == pytest.approx(12.3125e-9)
 
 
-def test_the_hotter_end_sets_kt_c(target):
+def test_the_hotter_end_sets_kt_c(target, spec):
     cooler = replace(target, temperature_c=(-40.0, 85.0))
-    assert spec_of(cooler).cs_min_f == pytest.approx(spec_of(target).cs_min_f * (85 + 273.15) / (125 + 273.15))
+    assert spec_of(cooler).cs_min_f == pytest.approx(spec.cs_min_f * (85 + 273.15) / (125 + 273.15))
 
 
-def test_left_plate_step_takes_the_larger_move_in_either_order(target):
+def test_left_plate_step_takes_the_larger_move_in_either_order(target, spec):
     # input low against vrefp: 1.35 - (0.75 - 0.45) = 1.05 V beats 1.0 + 0.45 - 0.45 = 1.0 V
-    assert spec_of(target).integrators[0].step_left_v == pytest.approx(1.05)
+    assert spec.integrators[0].step_left_v == pytest.approx(1.05)
     # input high against vrefn: 1.1 + 0.45 - 0.45 = 1.1 V beats 1.35 - 0.40 = 0.95 V
     high = with_common_mode(target, input_v=[0.85, 1.1])
     assert spec_of(high).integrators[0].step_left_v == pytest.approx(1.1)
 
 
-def test_switches_of_both_integrators(target):
-    spec = spec_of(target)
+def test_switches_of_both_integrators(spec):
     rows = {row.name: row for row in spec.switches}
     assert sorted(rows) == sorted(["int1_input", "int1_bottom", "int1_dac_p", "int1_dac_n", "int1_virtual_ground",
                                    "int2_input", "int2_bottom", "int2_common", "int2_virtual_ground"])
@@ -116,12 +119,11 @@ def test_tolerated_reads_the_swing_up_to_the_reference_peak_only():
     assert confirm.tolerated([reference, run("offset@1", 83.0)], "offset", (1,), reference, 1.0, (0.3, 0.3)) == 1
 
 
-def test_tolerated_fails_without_a_run_or_a_tolerated_value():
+def test_tolerated_fails_without_a_run_and_is_zero_without_a_tolerated_value():
     reference = run("search_planned", 83.0)
     with pytest.raises(ValueError, match="no run"):
         confirm.tolerated([reference], "offset", (1,), reference, 1.0, (0.3, 0.3))
-    with pytest.raises(ValueError, match="even"):
-        confirm.tolerated([reference, run("offset@1", 80.0)], "offset", (1,), reference, 1.0, (0.3, 0.3))
+    assert confirm.tolerated([reference, run("offset@1", 80.0)], "offset", (1,), reference, 1.0, (0.3, 0.3)) == 0.0
 
 
 def test_edge_tone_keeps_its_bins_in_the_band(target):
@@ -140,8 +142,7 @@ def test_check_sense_and_edge(planned, limit, at_least, met):
     assert record.Check("figure", planned, limit, "unit", at_least).met is met
 
 
-def test_noise_models_take_the_least_capacitors(target):
-    spec = spec_of(target)
+def test_noise_models_take_the_least_capacitors(target, spec):
     first, second = confirm.noise_models(spec, target, (2e4, 2e4))
     assert first["noise_sampling_v2"] == pytest.approx(ktc.sampling_v2(spec.cs_min_f, 398.15))
     assert first["ota_noise"].in_band_rms(10.0, 1e4) == pytest.approx(spec.ota1_noise_v, rel=1e-2)

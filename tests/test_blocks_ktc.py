@@ -11,6 +11,10 @@ from roctane.spice import SpiceError, figures, run_deck
 
 POINT = {"cs_f": 1e-12, "ci_f": 4e-12, "width_um": 0.42, "length_um": 0.15, "process": "tt", "temp_c": 125,
          "vdd": 1.8}
+SECOND_POINT = {"cs_f": 2e-12, "ci_f": 3e-12, "width_um": 0.42, "length_um": 0.15, "process": "ss", "temp_c": -40,
+                "vdd": 1.62}
+POINTS = {"measured": POINT, "measured_second": SECOND_POINT}  # fixture to its point
+AT_BOTH_POINTS = pytest.mark.parametrize("fixture", list(POINTS), ids=["tt_125c", "ss_m40c"])
 GARBLED = [0, -1e-12, math.nan, math.inf, "1p", None]
 SWITCH_OHM = 7.8e3  # near one switch of the measured pair
 HOT_K = 398.15
@@ -24,13 +28,19 @@ def measured(tmp_path_factory):
     return measure(**POINT, folder=tmp_path_factory.mktemp("ktc_noise"))
 
 
+# a process corner needs its own ngspice session
+@pytest.fixture(scope="module")
+def measured_second(tmp_path_factory):
+    return measure(**SECOND_POINT, folder=tmp_path_factory.mktemp("ktc_noise_second"))
+
+
 @pytest.fixture(scope="module")
 def resistors(tmp_path_factory):
     return measure(**POINT, folder=tmp_path_factory.mktemp("ktc_resistors"), switch_ohm=SWITCH_OHM)
 
 
-def with_gamma(measured, name):
-    return compare(name, formula_terms(POINT["cs_f"], POINT["temp_c"])[name], measured.terms[name],
+def with_gamma(measured, name, point=POINT):
+    return compare(name, formula_terms(point["cs_f"], point["temp_c"])[name], measured.terms[name],
                    gamma=measured.gamma(name))
 
 
@@ -302,7 +312,9 @@ def test_plain_resistors_give_kt_over_cs(resistors, name):
     assert resistors.terms[name] == pytest.approx(ktc.BOLTZMANN * HOT_K / POINT["cs_f"], rel=0.005)
 
 
-def test_both_cases_see_the_same_switches(measured):
+@AT_BOTH_POINTS
+def test_both_cases_see_the_same_switches(request, fixture):
+    measured = request.getfixturevalue(fixture)
     sampling, integrating = (measured.switches[case] for case in CASES)
     assert sampling.resistance_ohm == pytest.approx(integrating.resistance_ohm, rel=0.001)
     assert sampling.gamma == pytest.approx(integrating.gamma, rel=0.005)
@@ -320,32 +332,63 @@ def test_term_against_noise(measured, name):
     assert verdict.agrees, verdict.message
 
 
+@pytest.mark.xfail(strict=True, reason="at ss, -40 C, 1.62 V the switches conduct below threshold (2.76 MOhm for "
+                   "the pair) and the kit's channel noise at zero drain-source voltage is 0.743 of a resistor's 4kTR, "
+                   "so the formula over .noise is 1.345 for the sampling and 1.344 for the integrating term, outside "
+                   "10 %; listed as roctane:step2:ktc_noise_kit")
 @pytest.mark.parametrize("name", TERMS)
-def test_term_with_gamma_against_noise(measured, name):
-    """The formula times gamma against .noise, within the same 10 % band. Gamma comes from the kit's own channel
-    noise, measured in the same run, so this comparison checks the formula's dependence on capacitance,
-    temperature and phase and its referral to the input. It does not check the kit's noise level, which the
-    plain comparison above holds as an expected failure."""
-    verdict = with_gamma(measured, name)
+def test_term_against_noise_at_the_second_point(measured_second, name):
+    formula = formula_terms(SECOND_POINT["cs_f"], SECOND_POINT["temp_c"])[name]
+    verdict = compare(name, formula, measured_second.terms[name])
     assert verdict.agrees, verdict.message
 
 
+@AT_BOTH_POINTS
+@pytest.mark.parametrize("name", TERMS)
+def test_term_with_gamma_against_noise(request, fixture, name):
+    """The formula times gamma against .noise, within the same 10 % band, at two points (tt, 125 C, 1.8 V with
+    Cs = 1 pF and Ci = 4 pF, and ss, -40 C, 1.62 V with Cs = 2 pF and Ci = 3 pF). Gamma comes from the kit's own
+    channel noise, measured in the same run at each point, and each term is held against the .noise case of its
+    own phase. Between them the points change Cs by 2, the absolute temperature by 1.7 and Ci/Cs from 4 to 1.5,
+    so together they check that both terms scale as T/Cs and that the integrating term is referred to the input
+    without a leftover Ci. A formula with the temperature held at 398.15 K or the capacitance held at 1 pF
+    matches at the first point only. This does not check the kit's noise level, which the plain comparisons
+    above hold as expected failures."""
+    verdict = with_gamma(request.getfixturevalue(fixture), name, POINTS[fixture])
+    assert verdict.agrees, verdict.message
+
+
+@AT_BOTH_POINTS
 @pytest.mark.parametrize("factor", [2, 0.5])
 @pytest.mark.parametrize("name", TERMS)
-def test_wrong_base_formula_fails(measured, monkeypatch, name, factor):
+def test_wrong_base_formula_fails(request, monkeypatch, fixture, name, factor):
     right = ktc.thermal_v2
     monkeypatch.setattr(ktc, "thermal_v2", lambda *args: factor * right(*args))
-    verdict = with_gamma(measured, name)
+    verdict = with_gamma(request.getfixturevalue(fixture), name, POINTS[fixture])
     assert not verdict.agrees
     assert DISAGREES in verdict.message
 
 
+@AT_BOTH_POINTS
 @pytest.mark.parametrize("factor", [2, 0.5])
 @pytest.mark.parametrize("name", TERMS)
-def test_wrong_term_fails(measured, monkeypatch, name, factor):
+def test_wrong_term_fails(request, monkeypatch, fixture, name, factor):
     right = getattr(ktc, name)
     monkeypatch.setattr(ktc, name, lambda *args: factor * right(*args))
-    verdict = with_gamma(measured, name)
+    verdict = with_gamma(request.getfixturevalue(fixture), name, POINTS[fixture])
+    assert not verdict.agrees
+    assert DISAGREES in verdict.message
+
+
+# held at the first point's value, so it passes there
+@pytest.mark.parametrize("held", [{"temperature_k": HOT_K}, {"capacitance": 1e-12}],
+                         ids=["temperature_398k", "capacitance_1pf"])
+@pytest.mark.parametrize("name", TERMS)
+def test_held_formula_fails_at_the_second_point(measured_second, monkeypatch, name, held):
+    right = ktc.thermal_v2
+    monkeypatch.setattr(ktc, "thermal_v2", lambda capacitance, temperature_k: right(
+        **{"capacitance": capacitance, "temperature_k": temperature_k, **held}))
+    verdict = with_gamma(measured_second, name, SECOND_POINT)
     assert not verdict.agrees
     assert DISAGREES in verdict.message
 

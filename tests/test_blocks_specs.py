@@ -6,12 +6,11 @@ import pytest
 from scipy.integrate import trapezoid
 
 from roctane.blocks import specs
-from roctane.loop.models import ParameterError, leak, time_constants
-from roctane.loop.simulate import _slew_and_settle, _slewing_plan
+from roctane.loop.models import ParameterError, half_circuit_error, leak
 
 BUDGET = specs.Budget(noise_below_peak_db=83.0, ktc_share=0.40, ota1_share=0.40, second_share=0.05,
                       jitter_share=0.05, gain_rise_db=0.1, first_ota_dc_gain_db=60.0, settling_error=1e-3,
-                      phase_s=180e-9, edge_s=1e-9, swing_margin=0.2, gm_over_id=15.0, switch_share=0.25,
+                      phase_s=180e-9, edge_s=1e-9, delay_s=2e-9, swing_margin=0.2, gm_over_id=15.0, switch_share=0.25,
                       loop_tolerance_db=1.0)
 
 
@@ -86,62 +85,53 @@ def test_gain_for_zero_shift_against_the_leaky_ntf():
 
 # SETTLING
 
-def test_unsettled_without_slewing_is_the_exponential_share():
-    assert specs.unsettled(0.1, 1e9, 20e-9, 0.0, 180e-9) == pytest.approx(0.1 * math.exp(-9), rel=1e-12)
+INT1 = dict(cs_f=1.6e-12, ci_f=6.4e-12, parasitic_f=0.5e-12, load_f=2.2e-12)
 
 
-def test_unsettled_with_slewing_by_hand():
-    # linear range 4 V/us x 20 ns = 80 mV; a 0.2 V step slews 120 mV in 30 ns and settles for 150 ns
-    left = specs.unsettled(0.2, 4e6, 20e-9, 0.0, 180e-9)
-    assert left == pytest.approx(0.08 * math.exp(-150 / 20), rel=1e-9)
-
-
-def test_unsettled_when_the_phase_ends_while_slewing():
-    assert specs.unsettled(1.0, 4e6, 20e-9, 0.0, 180e-9) == pytest.approx(1.0 - 0.72, rel=1e-12)
-
-
-def test_unsettled_agrees_with_the_loop_integrator():
-    step, slew, tau1, tau2, phase = 0.225, 3.9e6, 24e-9, 3e-9, 180e-9
-    kept = 1 - (math.exp(-phase / tau1) + math.exp(-phase / tau2))
-    plan = _slewing_plan(np.array([slew]), np.array([phase]), np.array([[tau1, tau2]]), np.array([kept]))
-    moved = _slew_and_settle(np.full((1, 1, 1, 1), step), *plan)
-    assert step - float(moved.ravel()[0]) == pytest.approx(specs.unsettled(step, slew, tau1, tau2, phase), rel=1e-9)
-
-
-def test_settle_against_a_single_pole_by_hand():
-    """With no switch resistance A.9 is one pole, C_eff / (beta gm), and the slewing part is closed-form."""
-    cs, ci, cp, cl, step, phase, error, gm_over_id = 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 0.225, 180e-9, 1e-3, 15.0
+def test_settle_against_one_pole_with_the_kick_by_hand():
+    """No switch resistance and no current limit: one pole C_eff / (beta gm), and the output starts from the
+    kick through Ci, -Ci^2 / det of the step, so gm = C_eff / (beta T) ln((1 + Ci^2/det) / error)."""
+    cs, ci, cp, cl = INT1.values()
+    step, phase, error = 0.225, 180e-9, 1e-3
     beta = ci / (ci + cs + cp)
     load = cl + ci * (cs + cp) / (ci + cs + cp)
-    linear = 1 / (beta * gm_over_id)                 # slew rate times tau
-    tau = phase / ((step / linear - 1) + math.log(linear / (error * step)))
-    result = specs.settle(step, cs, ci, cp, cl, phase, error, gm_over_id, switch_share=1e-12)
+    det = (cs + cp + ci) * (ci + cl) - ci ** 2
+    gm = load / (beta * phase) * math.log((1 + ci ** 2 / det) / error)
+    result = specs.settle(step, *INT1.values(), phase, error, gm_over_id=1e-6, switch_share=1e-9, edge_s=1e-12)
+    assert result.gm_s == pytest.approx(gm, rel=2e-3)
     assert result.beta == pytest.approx(beta)
     assert result.load_effective_f == pytest.approx(load)
-    assert result.tau_s == pytest.approx(tau, rel=1e-4)
-    assert result.gm_s == pytest.approx(load / (beta * tau), rel=1e-4)
-    assert result.slew_v_per_s == pytest.approx(linear / tau, rel=1e-4)
-    assert result.gbw_hz == pytest.approx(result.gm_s / (2 * math.pi * load), rel=1e-9)
-    assert result.tail_a == pytest.approx(2 * result.gm_s / gm_over_id, rel=1e-9)
-    assert result.error == pytest.approx(error, rel=1e-6)
 
 
-def test_settle_with_switches_needs_more_gm_and_meets_the_error():
-    alone = specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 180e-9, 1e-3, 15.0, switch_share=1e-12)
-    shared = specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 180e-9, 1e-3, 15.0, switch_share=0.25)
-    assert shared.gm_s > alone.gm_s
-    assert shared.switch_ohm == pytest.approx(0.25 * shared.tau_s / 1.6e-12, rel=1e-9)
-    tau1, tau2 = time_constants(shared.gm_s, 2.2e-12, 0.5e-12, 6.4e-12, 1.6e-12, shared.switch_ohm)
-    assert specs.unsettled(0.225, shared.slew_v_per_s, tau1, tau2, 180e-9) / 0.225 <= 1e-3 * (1 + 1e-6)
-    # a tenth less gm misses the error
-    less = 0.9 * shared.gm_s
-    tau1, tau2 = time_constants(less, 2.2e-12, 0.5e-12, 6.4e-12, 1.6e-12, 0.25 * shared.tau_s / 0.9 / 1.6e-12)
-    assert specs.unsettled(0.225, 0.9 * shared.slew_v_per_s, tau1, tau2, 180e-9) / 0.225 > 1e-3
+def test_settle_relations_by_hand():
+    result = specs.settle(0.225, *INT1.values(), 180e-9, 1e-3, 15.0, 0.25, 1e-9)
+    assert result.tau_s == pytest.approx(result.load_effective_f / (result.beta * result.gm_s), rel=1e-9)
+    assert result.tail_a == pytest.approx(2 * result.gm_s / 15.0, rel=1e-9)
+    assert result.slew_v_per_s == pytest.approx(result.gm_s / 15.0 / result.load_effective_f, rel=1e-9)
+    assert result.gbw_hz == pytest.approx(result.gm_s / (2 * math.pi * result.load_effective_f), rel=1e-9)
+    assert result.switch_ohm == pytest.approx(0.25 * result.tau_s / 1.6e-12, rel=1e-9)
 
 
-def test_settle_refuses_a_step_no_gm_can_settle():
+def test_settle_finds_the_least_gm():
+    result = specs.settle(0.225, *INT1.values(), 180e-9, 1e-3, 15.0, 0.25, 1e-9)
+    assert result.error <= 1e-3
+    less = 0.99 * result.gm_s
+    tau = result.load_effective_f / (result.beta * less)
+    missing = half_circuit_error([0.225], *INT1.values(), 0.25 * tau / 1.6e-12, less, less / 15.0, 180e-9, 1e-9)
+    assert missing[0] > 1e-3
+
+
+def test_settle_counts_the_kick_through_ci():
+    """Design review of step two, finding S1: slewing and both exponentials of 3.19 gave 230 uS for the first
+    integrator, where the half circuit misses 0.1 % by far."""
+    assert half_circuit_error([0.225], *INT1.values(), 3406.0, 230.3e-6, 230.3e-6 / 15, 180e-9)[0] > 1e-2
+    assert specs.settle(0.225, *INT1.values(), 180e-9, 1e-3, 15.0, 0.25, 1e-9).gm_s > 300e-6
+
+
+def test_settle_refuses_a_step_no_gm_can_settle(monkeypatch):
+    monkeypatch.setattr(specs, "half_circuit_error", lambda *args, **kwargs: [0.5])
     with pytest.raises(specs.SpecError, match="settles"):
-        specs.settle(0.225, 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 1e-15, 1e-3, 15.0, 0.25)
+        specs.settle(0.225, *INT1.values(), 180e-9, 1e-3, 15.0, 0.25, 1e-9)
 
 
 def test_sampling_error_and_switches_by_hand():
@@ -159,15 +149,17 @@ def test_kick_by_hand():
 # TIMING
 
 def test_timing_by_hand():
-    timing = specs.timing(2.56e6, 180e-9, 1e-9)
-    assert timing.gap_s == pytest.approx(14.3125e-9, rel=1e-9)
+    # 195.3125 ns less the 180 ns phase, the 2 ns delay and a 1 ns edge
+    timing = specs.timing(2.56e6, 180e-9, 1e-9, 2e-9)
+    assert timing.gap_s == pytest.approx(12.3125e-9, rel=1e-9)
+    # the gap and the delay to phi2d, less one edge
     assert timing.decision_s == pytest.approx(13.3125e-9, rel=1e-9)
 
 
 def test_a_phase_that_leaves_no_gap_is_refused():
-    assert specs.timing(2.56e6, 193.3e-9, 1e-9).gap_s > 1e-9
+    assert specs.timing(2.56e6, 191.3e-9, 1e-9, 2e-9).gap_s > 1e-9
     with pytest.raises(specs.SpecError, match="no non-overlap gap"):
-        specs.timing(2.56e6, 193.4e-9, 1e-9)
+        specs.timing(2.56e6, 191.4e-9, 1e-9, 2e-9)
 
 
 # BUDGET AND COMMON-MODE TABLES
@@ -186,7 +178,7 @@ class FakeTarget:
 
 TABLE = {"noise_below_peak_db": 83.0, "ktc_share": 0.4, "ota1_share": 0.4, "second_share": 0.05,
          "jitter_share": 0.05, "gain_rise_db": 0.1, "first_ota_dc_gain_db": 60.0, "settling_error": 1e-3,
-         "phase_s": 180e-9, "edge_s": 1e-9, "swing_margin": 0.2, "gm_over_id": 15.0, "switch_share": 0.25,
+         "phase_s": 180e-9, "edge_s": 1e-9, "delay_s": 2e-9, "swing_margin": 0.2, "gm_over_id": 15.0, "switch_share": 0.25,
          "loop_tolerance_db": 1.0}
 
 

@@ -7,8 +7,9 @@ from scipy.integrate import solve_ivp
 
 from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer, Settling, Switch,
                                  charge_injection, distortion_coefficients, from_mapping, leak,
-                                 settling_error, shaped_noise, time_constants)
+                                 half_circuit_error, settling_table, shaped_noise, time_constants)
 from roctane.loop.spectrum import power_spectrum
+from roctane.spice import figures, run_deck
 
 TINY = 1e-30
 
@@ -293,33 +294,101 @@ def test_time_constants_refuse_garbled_inputs(gm, c_load, r_switch):
 
 # SETTLING ERROR
 
-def test_settling_error_sums_both_exponentials():
-    both = math.exp(-2.0) + math.exp(-4.0)  # 0.15365
-    assert settling_error(1.0, 0.5, 0.25) == pytest.approx(both, abs=0, rel=1e-12)
-    assert settling_error(1.0, 0.25, 0.5) == pytest.approx(both, abs=0, rel=1e-12)
-    assert settling_error(1.0, 0.5, 0.0) == pytest.approx(math.exp(-2.0), abs=0, rel=1e-12)
-    assert settling_error(1.0, 0.0, 0.5) == pytest.approx(math.exp(-2.0), abs=0, rel=1e-12)
+HALF = dict(cs=1.6e-12, ci=6.4e-12, cp=0.5e-12, cl=2.2e-12)
 
 
-def test_settling_error_capped_at_one():
-    # two equal terms of exactly 1/2 at phase = tau ln 2
-    edge = math.log(2.0)
-    assert settling_error(edge * 1.001, 1.0, 1.0) == pytest.approx(2 * 2 ** -1.001, abs=0, rel=1e-12)
-    assert settling_error(edge * 1.001, 1.0, 1.0) < 1.0
-    assert settling_error(edge * 0.999, 1.0, 1.0) == 1.0
-    assert settling_error(1e-9, 1.0, 2.0) == 1.0
-    assert settling_error(0.0, 1.0, 0.0) == 1.0
+def test_half_circuit_single_pole_with_the_kick_by_hand():
+    """With no switch resistance and no current limit the output jumps through Ci the wrong way, to
+    Ci/(Ci + CL) of the summing node's jump, and then settles with the one time constant of A.9."""
+    cs, ci, cp, cl = HALF.values()
+    gm, step, phase = 100e-6, 0.1, 100e-9
+    plate = -step * ci / cs
+    summing = cs * plate / (cs + cp + ci - ci ** 2 / (ci + cl))
+    jump = ci / (ci + cl) * summing
+    tau, _ = time_constants(gm, cl, cp, ci, cs, 0.0)
+    expected = (1 - jump / step) * math.exp(-phase / tau)
+    error = half_circuit_error([step], cs, ci, cp, cl, 0.0, gm, math.inf, phase, edge=1e-12)[0]
+    assert jump < 0
+    assert error == pytest.approx(expected, rel=2e-3)
 
 
-@pytest.mark.parametrize("phase, tau1, tau2", [
-    (1.0, -0.5, 0.0),
-    (1.0, math.nan, 0.0),
-    (math.nan, 0.5, 0.0),
-    (-1.0, 0.5, 0.0),
+def test_half_circuit_linear_error_is_the_same_share_of_every_step():
+    errors = half_circuit_error([0.01, 0.1, 1.0], *HALF.values(), 3000.0, 300e-6, math.inf, 180e-9)
+    assert errors == pytest.approx([errors[0]] * 3, rel=1e-9)
+    assert 0 < errors[0] < 1e-2
+
+
+def test_half_circuit_against_ngspice(tmp_path):
+    """A second simulation: the same half circuit in ngspice, the pair as a square-law behavioural source."""
+    cs, ci, cp, cl = HALF.values()
+    r, gm, current, step, phase = 3000.0, 300e-6, 20e-6, 0.225, 180e-9
+    overdrive = 2 * current / gm
+    deck = f"""* half circuit of the integrating phase
+VPLATE src 0 pwl(0 0 1n {-step * ci / cs})
+RSW src a {r}
+CS a x {cs}
+CP x 0 {cp}
+CI x out {ci}
+CL out 0 {cl}
+BPAIR 0 out i=-{current}*max(min(2*v(x)/{overdrive},1.41421356),-1.41421356)*sqrt(1-max(min(2*v(x)/{overdrive},1.41421356),-1.41421356)^2/4)
+.ic v(a)=0 v(x)=0 v(out)=0
+.tran 0.02n {phase} 0 0.02n uic
+.control
+run
+let missing = ({step}-v(out)[length(v(out))-1])/{step}
+print missing
+.endc
+.end
+"""
+    found = figures(run_deck(deck, tmp_path))
+    ours = half_circuit_error([step], cs, ci, cp, cl, r, gm, current, phase)[0]
+    assert 1e-3 < ours < 1e-1
+    assert found["missing"][0] == pytest.approx(ours, rel=0.02)
+
+
+def test_half_circuit_current_limit_costs_time():
+    args = (*HALF.values(), 3000.0, 300e-6)
+    free = half_circuit_error([0.225], *args, math.inf, 180e-9)[0]
+    wide = half_circuit_error([0.225], *args, 40e-6, 180e-9)[0]
+    narrow = half_circuit_error([0.225], *args, 15e-6, 180e-9)[0]
+    assert free < wide < narrow
+
+
+@pytest.mark.parametrize("steps, gm, current, phase, edge", [
+    ([-0.1], 1e-4, math.inf, 180e-9, 1e-9), ([math.nan], 1e-4, math.inf, 180e-9, 1e-9),
+    ([0.1], 0.0, math.inf, 180e-9, 1e-9), ([0.1], 1e-4, 0.0, 180e-9, 1e-9),
+    ([0.1], 1e-4, math.inf, 1e-9, 1e-9), ([0.1], 1e-4, math.inf, 180e-9, -1e-9),
 ])
-def test_settling_error_refuses_garbled_inputs(phase, tau1, tau2):
+def test_half_circuit_refuses_garbled_inputs(steps, gm, current, phase, edge):
     with pytest.raises(ParameterError):
-        settling_error(phase, tau1, tau2)
+        half_circuit_error(steps, *HALF.values(), 1e3, gm, current, phase, edge)
+
+
+def test_settling_table_of_a_slew_rate_alone():
+    steps, settled, linear = settling_table(Integrator(slew_v_per_s=2e6), 1e-12, 195e-9)
+    assert not linear
+    assert settled == pytest.approx(np.minimum(steps, 2e6 * 195e-9))
+
+
+def test_settling_table_without_a_current_limit_is_one_share():
+    model = Integrator(ci_f=6.4e-12, parasitic_f=0.5e-12,
+                       settling=Settling(gm_s=300e-6, load_f=2.2e-12, switch_ohm=3000.0, phase_s=180e-9))
+    steps, settled, linear = settling_table(model, 1.6e-12, 195e-9)
+    assert linear and steps.size == 1
+    assert 1 - settled[0] / steps[0] == pytest.approx(
+        half_circuit_error([0.01], 1.6e-12, 6.4e-12, 0.5e-12, 2.2e-12, 3000.0, 300e-6, math.inf, 180e-9)[0], rel=1e-9)
+    assert settling_table(Integrator(), 1e-12, 195e-9) is None
+
+
+def test_settling_table_with_a_current_limit():
+    model = Integrator(ci_f=6.4e-12, parasitic_f=0.5e-12, slew_v_per_s=5e6,
+                       settling=Settling(gm_s=300e-6, load_f=2.2e-12, switch_ohm=3000.0, phase_s=180e-9))
+    steps, settled, linear = settling_table(model, 1.6e-12, 195e-9)
+    assert not linear and steps[0] == 0 and settled[0] == 0
+    real = (steps > 0) & (steps <= 0.3)      # the steps a loop of this swing can make
+    missing = 1 - settled[real] / steps[real]
+    assert missing[-1] > 10 * missing[0]     # large steps slew
+    assert np.all(np.diff(settled[steps <= 0.3]) > 0)
 
 
 # HARMONIC DISTORTION

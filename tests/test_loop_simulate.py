@@ -8,7 +8,7 @@ from roctane import target as targets
 from roctane.loop import algebra, plan, spectrum
 from roctane.blocks.ktc import integrating_v2, sampling_v2
 from roctane.loop.models import Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer
-from roctane.loop.simulate import Sweep, _slew_and_settle, _slewing_plan, simulate, sweep
+from roctane.loop.simulate import Sweep, simulate, sweep
 from roctane.loop.topology import Branch, cascade, feedforward2, quantizer_only
 
 FS = 2.56e6
@@ -67,32 +67,6 @@ def test_clip_holds_the_swing():
     run = simulate(feedforward2(), loop, [0.45], (1,), 8192, TONE)
     assert run.peak_v[0].max() == pytest.approx(0.1)
     assert run.peak_v[1].max() == pytest.approx(0.02)
-
-
-def test_slew_and_settle_by_hand():
-    plan_ = _slewing_plan(np.array([10e6]), np.array([180e-9]), np.array([[10e-9, 2e-9]]), np.array([0.999]))
-    # a small step settles linearly: only the kept share
-    small = np.full((1, 2, 1, 1), 0.05)
-    assert _slew_and_settle(small.copy(), *plan_)[0, 0, 0, 0] == pytest.approx(0.05 * 0.999)
-    # 0.3 V slews for (0.3 - 0.1) / 10 V/us = 20 ns, then settles from 0.1 V over 160 ns
-    large = np.array([0.3, -0.3]).reshape(1, 2, 1, 1)
-    settled = _slew_and_settle(large.copy(), *plan_)
-    error = 0.1 * (math.exp(-160e-9 / 10e-9) + math.exp(-160e-9 / 2e-9))
-    assert settled[0, 0, 0, 0] == pytest.approx(0.3 - error, rel=1e-12)
-    assert settled[0, 1, 0, 0] == pytest.approx(-(0.3 - error), rel=1e-12)
-    # 2 V never leaves slewing within the phase
-    huge = np.full((1, 2, 1, 1), 2.0)
-    assert _slew_and_settle(huge.copy(), *plan_)[0, 0, 0, 0] == pytest.approx(10e6 * 180e-9)
-
-
-def test_an_integrator_that_does_not_slew_passes_its_step():
-    """In a stage where one integrator slews, the other's step goes through unchanged."""
-    plan_ = _slewing_plan(np.array([10e6, np.inf]), np.array([180e-9, 0.0]), np.array([[10e-9, 0.0], [0.0, 0.0]]),
-                          np.array([0.999, 1.0]))
-    step = np.array([[0.3, -0.3], [0.02, -0.02]]).reshape(2, 2, 1, 1)
-    settled = _slew_and_settle(step.copy(), *plan_)
-    assert settled[1, :, 0, 0].tolist() == [0.02, -0.02]
-    assert settled[0, 0, 0, 0] < 0.3
 
 
 def test_slewing_first_integrator_alone_in_the_loop():
@@ -170,8 +144,8 @@ def test_unscaled_gains_clip():
     assert held.peak_db < free.peak_db - 3
 
 
-@pytest.mark.xfail(strict=True, reason="the planned loop's peak SNDR spreads 0.55 dB over eight sets of four seeds "
-                   "(sigma 0.18 dB a set); listed as roctane:step1:seed_spread")
+@pytest.mark.xfail(strict=True, reason="the planned loop's peak SNDR spreads 0.57 dB over eight sets of four seeds "
+                   "(sigma 0.20 dB a set); listed as roctane:step1:seed_spread")
 def test_peak_sndr_holds_from_one_seed_set_to_another():
     """Design review finding 11: four seeds averaged move the peak by less than 0.3 dB, over eight seed sets."""
     levels = tuple(float(level) for level in range(-8, 0))

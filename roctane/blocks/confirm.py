@@ -121,7 +121,7 @@ def confirmation_jobs(spec, target, topology, settings, planned, corner_hz, offs
                         loop=_set(planned, index, dc_gain=10 ** (block.dc_gain_db / 20)),
                         tone_hz=tone, bar_db=bar, **common))
         settling = Settling(gm_s=block.settling.gm_s, load_f=block.load_f, switch_ohm=block.settling.switch_ohm,
-                            phase_s=spec.budget.phase_s)
+                            phase_s=spec.budget.phase_s, edge_s=spec.budget.edge_s)
         jobs.append(Job(f"{block.name}_settling",
                         f"gm {block.settling.gm_s * 1e6:.1f} uS, slew {block.settling.slew_v_per_s / 1e6:.2f} V/us, "
                         f"switches {block.settling.switch_ohm:.0f} Ohm",
@@ -174,7 +174,8 @@ def search_jobs(target, topology, settings, planned, levels_dbfs):
 
 def tolerated(runs, prefix, grid, reference, tolerance_db, swing_limits):
     """The largest grid value up to which every run keeps its peak within the tolerance of the reference run
-    and each integrator inside its swing limit over the levels up to the reference's peak."""
+    and each integrator inside its swing limit over the levels up to the reference's peak; zero if even the
+    first is not tolerated."""
     by_label = {run.label: run for run in runs}
     best = None
     for value in grid:
@@ -185,6 +186,5 @@ def tolerated(runs, prefix, grid, reference, tolerance_db, swing_limits):
         if run.peak_db < reference.peak_db - tolerance_db or any(s > limit for s, limit in zip(swing, swing_limits)):
             break
         best = value
-    if best is None:
-        raise ValueError(f"{prefix}: even {grid[0]:g} V costs more than {tolerance_db:g} dB or leaves the swing")
-    return best
+    # none tolerated: a limit of zero, which every planned figure but zero misses
+    return 0.0 if best is None else best

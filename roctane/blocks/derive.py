@@ -2,13 +2,16 @@
 import math
 from dataclasses import dataclass
 
-from roctane.blocks import ktc, specs
+from roctane.blocks import ktc, specs, switches
 from roctane.loop import plan
 from roctane.target import TargetError
 
 SETTLED_WINDOW_V = 0.05   # a node that settles to a fixed level is swept this far either side
 REFERENCE_N = ("nfet_01v8_lvt", 1.0, 0.15)   # kind, W, L in um of the sweep's reference switches
 REFERENCE_P = ("pfet_01v8_lvt", 2.0, 0.35)   # the kit's pfet_01v8_lvt starts at L = 0.35 um
+LEAST_WIDTH_UM = 0.42                        # the kit's narrowest LVT devices
+WIDTH_ROUNDS = 3                             # sweeps at scaled widths after the reference one
+WIDTH_CLOSE = 0.95                           # a width is found once its worst point lies within 5 % under the limit
 
 
 @dataclass(frozen=True)
@@ -119,7 +122,7 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
         load = model.settling.load_f
         step = largest_step_v(topology, state, target.vref_v, swings)
         settling = specs.settle(step, cs, model.ci_f, model.parasitic_f, load, budget.phase_s,
-                                budget.settling_error, budget.gm_over_id, budget.switch_share)
+                                budget.settling_error, budget.gm_over_id, budget.switch_share, budget.edge_s)
         loop_gain = 20 * math.log10(specs.gain_for_zero_shift(budget.gain_rise_db, target.osr, gain,
                                                               model.parasitic_f / model.ci_f))
         if index == 0:
@@ -149,7 +152,7 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
                 ota1_noise_v=math.sqrt(noise.ota1_v2), second_factor=factor, cs2_min_f=cs2_min,
                 ota2_noise_v=ota2, jitter_tone_hz=target.bandwidth_hz, jitter_amplitude_v=amplitude,
                 jitter_rms_s=jitter, sampling_error=samp_error,
-                timing=specs.timing(target.fs_hz, budget.phase_s, budget.edge_s),
+                timing=specs.timing(target.fs_hz, budget.phase_s, budget.edge_s, budget.delay_s),
                 integrators=tuple(integrators),
                 switches=switch_specs(target, common_mode, tuple(integrators)))
 
@@ -183,6 +186,15 @@ def switch_specs(target, common_mode, integrators):
                                spec.settling.switch_ohm / 2, integrating,
                                kicked_range_v=(low - spec.kick_v, high + spec.kick_v)))
     return tuple(rows)
+
+
+def least_factor(kind):
+    """The smallest width factor on the reference devices that the kit models."""
+    return max(LEAST_WIDTH_UM / width for _, width, _ in reference_devices(kind))
+
+
+def scaled_devices(kind, factor):
+    return tuple(switches.Device(name, width * factor, length) for name, width, length in reference_devices(kind))
 
 
 def reference_devices(kind):

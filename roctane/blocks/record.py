@@ -22,13 +22,15 @@ class Check:
 @dataclass(frozen=True)
 class SwitchResult:
     spec: derive.SwitchSpec
-    worst: tuple             # (process, vdd, temperature, node V, ohm) of the reference devices
-    kicked: tuple = None     # the same over the kicked range of a virtual-ground switch
+    factor: float            # width factor on the reference devices
+    worst: tuple             # (process, vdd, temperature, node V, ohm) at that width
+    reference: tuple         # the same at the reference size
+    kicked: tuple = None     # at that width over the kicked range of a virtual-ground switch
+    met: bool = True
 
     @property
-    def scale(self):
-        """Width factor on the reference devices that brings the worst point to the limit."""
-        return self.worst[4] / self.spec.limit_ohm
+    def widths_um(self):
+        return tuple(device.w_um for device in derive.scaled_devices(self.spec.kind, self.factor))
 
 
 def planned_checks(spec, target, planned, offset_v, hysteresis_v):
@@ -39,6 +41,7 @@ def planned_checks(spec, target, planned, offset_v, hysteresis_v):
         checks += [
             Check(f"{n} DC gain", 20 * math.log10(model.dc_gain), block.dc_gain_db, "dB", True),
             Check(f"{n} gm", model.settling.gm_s * 1e6, block.settling.gm_s * 1e6, "uS", True),
+            Check(f"{n} tail current", target.plan[n]["tail_a"] * 1e6, block.settling.tail_a * 1e6, "uA", True),
             Check(f"{n} slew rate a side", model.slew_v_per_s / 1e6, block.settling.slew_v_per_s / 1e6, "V/us", True),
             Check(f"{n} swing a side", model.swing_v, block.swing_v, "V", True),
             Check(f"{n} integrating-path switches", model.settling.switch_ohm, block.settling.switch_ohm, "Ohm", False),
@@ -121,11 +124,12 @@ def blocks_toml(command, target, spec, runs, switches, checks, offset_v, hystere
               f"period_s = {t.period_s:.6g}",
               f"phase_s = {t.phase_s:.4g}",
               f"edge_s = {t.edge_s:.4g}",
+              f"delay_s = {t.delay_s:.4g}             # phi1d and phi2d after phi1 and phi2",
               f"gap_s = {t.gap_s:.4g}               # phi1 falling to phi2 rising, at most",
               f"jitter_rms_s = {spec.jitter_rms_s:.4g}       # at {spec.jitter_tone_hz:g} Hz, {spec.jitter_amplitude_v:.4g} V peak",
               "",
               "[comparator]",
-              f"decision_s = {t.decision_s:.4g}          # valid when phi2 rises",
+              f"decision_s = {t.decision_s:.4g}          # valid one edge before phi2d rises",
               f"offset_v = {offset_v:g}",
               f"hysteresis_v = {hysteresis_v:g}",
               ""]
@@ -139,12 +143,14 @@ def blocks_toml(command, target, spec, runs, switches, checks, offset_v, hystere
                   f"range_v = {_list(w.range_v)}",
                   f"limit_ohm = {w.limit_ohm:.4g}",
                   f'limit_from = "{w.basis}"',
-                  f"reference_ohm = {worst[4]:.4g}       # worst of the corner points, {_device_text(w.kind)}",
-                  f'reference_worst = "{worst[0]}, {worst[1]:g} V, {worst[2]:g} C, {worst[3]:.3f} V"',
-                  f"width_factor = {result.scale:.3g}"]
+                  f"width_um = {_list(result.widths_um, 3)}      # {_device_text(w.kind, result.factor)}",
+                  f"worst_ohm = {worst[4]:.4g}         # " + ("of the corner points at that width" if result.met
+                                                           else "misses its limit at the widest tried"),
+                  f'worst_at = "{worst[0]}, {worst[1]:g} V, {worst[2]:g} C, {worst[3]:.3f} V"',
+                  f"reference_ohm = {result.reference[4]:.4g}     # {_device_text(w.kind)}"]
         if result.kicked is not None:
             lines += [f"kicked_range_v = {_list(w.kicked_range_v)}",
-                      f"kicked_reference_ohm = {result.kicked[4]:.4g}"]
+                      f"kicked_worst_ohm = {result.kicked[4]:.4g}"]
         lines.append("")
     lines.append("[confirm]   # peak SNDR, dB, with the block at its limit and every other as planned")
     for run in runs:
@@ -156,9 +162,9 @@ def blocks_toml(command, target, spec, runs, switches, checks, offset_v, hystere
     return "\n".join(_aligned(lines)) + "\n"
 
 
-def _device_text(kind):
-    parts = [f"{name} {w:g}/{l:g}" for name, w, l in derive.reference_devices(kind)]
-    return " with ".join(parts)
+def _device_text(kind, factor=1.0):
+    return " with ".join(f"{device.kind} {device.w_um:.3g}/{device.l_um:g}"
+                         for device in derive.scaled_devices(kind, factor))
 
 
 def _ohm(value):
@@ -227,8 +233,9 @@ def report_md(command, target, spec, runs, switches, checks, offset_v, hysteresi
         "takes int1 at its swing", lambda v: f"{v * 1e3:.1f} mV")
     row("feedback factor", lambda s: s.settling.beta, "Ci / (Ci + Cs + Cp)", lambda v: f"{v:.3f}")
     row("effective load", lambda s: s.settling.load_effective_f, "CL + Ci in series with Cs + Cp", pf)
-    row("gm", lambda s: s.settling.gm_s, f"least that settles to {b.settling_error:g} in "
-        f"{b.phase_s * 1e9:g} ns with slewing and both poles of A.9", lambda v: f"{v * 1e6:.1f} uS")
+    row("gm", lambda s: s.settling.gm_s, f"least that settles to {b.settling_error:g} in {b.phase_s * 1e9:g} ns, "
+        "from the time response of the half circuit (the kick through Ci, slewing and both poles of A.9)",
+        lambda v: f"{v * 1e6:.1f} uS")
     row("GBW", lambda s: s.settling.gbw_hz, "gm / (2 pi effective load)", lambda v: f"{v / 1e6:.2f} MHz")
     row("slew rate a side", lambda s: s.settling.slew_v_per_s, f"half the tail into the load, tail from gm at "
         f"gm/ID {b.gm_over_id:g}", lambda v: f"{v / 1e6:.2f} V/us")
@@ -249,9 +256,10 @@ def report_md(command, target, spec, runs, switches, checks, offset_v, hysteresi
               "## Clock and comparator", "",
               "| Figure | Limit | Basis |", "|---|---|---|",
               f"| non-overlap gap | at most {spec.timing.gap_s * 1e9:.2f} ns | half a period less the "
-              f"{b.phase_s * 1e9:g} ns phase and one {b.edge_s * 1e9:g} ns edge |",
-              f"| comparator decision time | at most {spec.timing.decision_s * 1e9:.2f} ns | valid when phi2 rises, "
-              "one edge before it |",
+              f"{b.phase_s * 1e9:g} ns phase, the {b.delay_s * 1e9:g} ns delay of phi2d and one {b.edge_s * 1e9:g} "
+              "ns edge |",
+              f"| comparator decision time | at most {spec.timing.decision_s * 1e9:.2f} ns | from phi1 falling, "
+              "valid one edge before phi2d rises, where the DAC switches close |",
               f"| comparator offset | at most {offset_v * 1e3:g} mV | largest on the grid that costs at most "
               f"{b.loop_tolerance_db:g} dB of peak SNDR and keeps both integrators in their swing |",
               f"| comparator hysteresis | at most {hysteresis_v * 1e3:g} mV | the same |",
@@ -263,30 +271,34 @@ def report_md(command, target, spec, runs, switches, checks, offset_v, hysteresi
         lines.append(f"| {run.label} | {run.peak_db:.2f} | {run.peak_level_dbfs:g} | "
                      + ", ".join(f"{v * 1e3:.0f}" for v in run.swing_v) + " |")
     lines += ["", "## Switches", "",
-              "Each switch is swept at the reference size over its node range at every corner point of the target "
+              "Each switch is swept over its node range at every corner point of the target "
               f"({', '.join(target.corners)} at {target.supply_v[0]:g} V and {target.supply_v[1]:g} V, "
-              f"{target.temperature_c[0]:g} C and {target.temperature_c[1]:g} C) with the kit's models. The "
-              "width factor is what the reference devices need to meet the limit at their worst point; step "
-              "three sizes the switches.", "",
-              "| Switch | Phase | Node | Kind | Range (V) | Limit | Reference worst | at | Width factor |",
+              f"{target.temperature_c[0]:g} C and {target.temperature_c[1]:g} C) with the kit's models, first at "
+              "the reference size and then at widths scaled by its miss until its worst point lies within 5 % "
+              f"under the limit, or at the kit's narrowest {derive.LEAST_WIDTH_UM:g} um. The widths are what the "
+              "limits imply at L as given. Step three sizes the switches.", "",
+              "| Switch | Phase | Node | Devices | Range (V) | Limit | Worst | at | At the reference size |",
               "|---|---|---|---|---|---|---|---|---|"]
     for result in switches:
         w, worst = result.spec, result.worst
-        lines.append(f"| {w.name} | {w.phase} | {w.node} | {_device_text(w.kind)} | {w.range_v[0]:.2f} to "
-                     f"{w.range_v[1]:.2f} | {_ohm(w.limit_ohm)}Ohm | {_ohm(worst[4])}Ohm | {worst[0]}, {worst[1]:g} V, "
-                     f"{worst[2]:g} C, {worst[3]:.2f} V | {result.scale:.3g} |")
+        lines.append(f"| {w.name} | {w.phase} | {w.node} | {_device_text(w.kind, result.factor)} | "
+                     f"{w.range_v[0]:.2f} to {w.range_v[1]:.2f} | {_ohm(w.limit_ohm)}Ohm | {_ohm(worst[4])}Ohm"
+                     f"{'' if result.met else ' (misses)'} | {worst[0]}, {worst[1]:g} V, {worst[2]:g} C, "
+                     f"{worst[3]:.2f} V | {_ohm(result.reference[4])}Ohm |")
     kicked = [result for result in switches if result.kicked is not None]
     if kicked:
-        lines += ["", "The virtual-ground switches also pass the first phi2 kick. Over the kicked range the "
-                  "reference devices reach:", ""]
+        lines += ["", "The virtual-ground switches also pass the first phi2 kick. Over the kicked range they "
+                  "reach, at the widths above:", ""]
         for result in kicked:
             w, worst = result.spec, result.kicked
             lines.append(f"- {w.name}: {w.kicked_range_v[0]:.2f} to {w.kicked_range_v[1]:.2f} V, worst "
                          f"{_ohm(worst[4])}Ohm at {worst[0]}, {worst[1]:g} V, {worst[2]:g} C, {worst[3]:.2f} V.")
-        lines += ["", "The settling limit holds over the settled range only; step three sizes these switches "
-                  "over the kick as well. A kicked range that starts below 0 V is swept from 0 V. Such a kick "
-                  "takes the summing node below vss, which the integrator's own testbench must show at the "
-                  "corner where it is worst (the second review's case 2)."]
+        lines += ["", "The limit holds over the settled range only. While the node is kicked the switch "
+                  "conducts through its lower terminal, so a static sweep over the kick overstates its "
+                  "resistance (design review of step two, finding S4); the integrator's settling testbench checks "
+                  "the kick at transistor level. A kicked range that starts below 0 V is swept from 0 V. Such a "
+                  "kick takes the summing node below vss, which that testbench must show at the corner where it "
+                  "is worst (the second review's case 2)."]
     lines += ["", "## Confirmation runs", "",
               "Each specification is run in the loop with that block at its limit and every other block as "
               f"planned, over the levels of the target's [loop], with {len(target.loop['seeds'])} seeds. A run "

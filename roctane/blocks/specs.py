@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from roctane.blocks import ktc
-from roctane.loop.models import checked, settling_error, time_constants
+from roctane.loop.models import checked, half_circuit_error, time_constants
 from roctane.target import TargetError, number
 
 
@@ -12,7 +12,7 @@ class SpecError(ValueError):
 
 
 BUDGET_KEYS = ("noise_below_peak_db", "ktc_share", "ota1_share", "second_share", "jitter_share", "gain_rise_db",
-               "first_ota_dc_gain_db", "settling_error", "phase_s", "edge_s", "swing_margin", "gm_over_id",
+               "first_ota_dc_gain_db", "settling_error", "phase_s", "edge_s", "delay_s", "swing_margin", "gm_over_id",
                "switch_share", "loop_tolerance_db")
 COMMON_MODE_KEYS = ("input_v", "ota_input_v", "output_v")
 
@@ -29,6 +29,7 @@ class Budget:
     settling_error: float
     phase_s: float
     edge_s: float
+    delay_s: float
     swing_margin: float
     gm_over_id: float
     switch_share: float
@@ -74,6 +75,7 @@ def budget_of(target):
         settling_error=number(table, "settling_error", where, positive=True, high=0.1),
         phase_s=phase,
         edge_s=number(table, "edge_s", where, positive=True, high=phase / 10),
+        delay_s=number(table, "delay_s", where, low=0.0, high=phase / 10),
         swing_margin=number(table, "swing_margin", where, low=0.0, high=2.0),
         gm_over_id=number(table, "gm_over_id", where, low=2.0, high=30.0),
         switch_share=number(table, "switch_share", where, positive=True, high=1.0),
@@ -162,20 +164,6 @@ def gain_for_zero_shift(gain_rise_db, osr, branch_gain, parasitic_ratio):
 
 # SETTLING
 
-def unsettled(step_v, slew_v_per_s, tau1, tau2, phase_s):
-    """What is left of a step after the phase: slewing at the OTA's limit, then both settling exponentials
-    (thesis equation 3.19), as the loop's integrator does it."""
-    step_v = checked("step", "V", step_v, positive=True)
-    slew_v_per_s = checked("slew", "V/s", slew_v_per_s, positive=True, infinite=True)
-    linear = slew_v_per_s * tau1
-    if step_v <= linear:
-        return step_v * settling_error(phase_s, tau1, tau2)
-    left = phase_s - (step_v - linear) / slew_v_per_s
-    if left <= 0:
-        return step_v - slew_v_per_s * phase_s
-    return min(step_v, linear * sum(math.exp(-left / tau) for tau in (tau1, tau2) if tau > 0))
-
-
 @dataclass(frozen=True)
 class Settling:
     step_v: float            # largest single-cycle output step, a side
@@ -192,10 +180,10 @@ class Settling:
     error: float             # fraction of the step left at the end of the phase, at these figures
 
 
-def settle(step_v, cs_f, ci_f, parasitic_f, load_f, phase_s, error, gm_over_id, switch_share):
-    """The least gm that settles the step to the error in the phase, with slewing, the switches' own time
-    constant held to a share of the OTA's, and both poles of A.9. Slew rate follows from gm by gm/ID:
-    a side slews with half the tail current, I/2 = gm / (gm/ID)."""
+def settle(step_v, cs_f, ci_f, parasitic_f, load_f, phase_s, error, gm_over_id, switch_share, edge_s):
+    """The least gm that settles the step to the error in the phase, from the time response of the half circuit
+    (roctane.loop.models.half_circuit_error) with the switches' own time constant held to a share of the
+    OTA's. The current limit follows from gm by gm/ID: a side slews with half the tail, I/2 = gm / (gm/ID)."""
     for name, value in (("step", step_v), ("Cs", cs_f), ("Ci", ci_f)):
         checked(name, "V" if name == "step" else "F", value, positive=True)
     checked("Cp", "F", parasitic_f)
@@ -205,27 +193,32 @@ def settle(step_v, cs_f, ci_f, parasitic_f, load_f, phase_s, error, gm_over_id, 
 
     def figures(gm):
         tau = load_effective / (beta * gm)
-        slew = gm / gm_over_id / load_effective
+        current = gm / gm_over_id
         switch = switch_share * tau / cs_f
-        tau1, tau2 = time_constants(gm, load_f, parasitic_f, ci_f, cs_f, switch)
-        return tau, slew, switch, tau1, tau2, unsettled(step_v, slew, tau1, tau2, phase_s) / step_v
+        left = half_circuit_error([step_v], cs_f, ci_f, parasitic_f, load_f, switch, gm, current, phase_s, edge_s)
+        return tau, current / load_effective, switch, abs(float(left[0]))
 
-    low, high = 1e-9, 1.0
-    if figures(high)[-1] > error:
-        raise SpecError(f"no gm up to {high} S settles {step_v:.3g} V to {error:g} in {phase_s:.3g} s")
-    for _ in range(200):
+    # bracket from the gm of one linear pole, then bisect
+    start = load_effective / (beta * phase_s / math.log(1 / error))
+    low = high = start
+    while figures(high)[-1] > error:
+        low, high = high, 1.5 * high
+        if high > 1e3 * start:
+            raise SpecError(f"no gm up to {high:.3g} S settles {step_v:.3g} V to {error:g} in {phase_s:.3g} s")
+    while figures(low)[-1] <= error:
+        low, high = low / 1.5, low
+    while high / low > 1 + 1e-3:
         middle = math.sqrt(low * high)
         if figures(middle)[-1] > error:
             low = middle
         else:
             high = middle
-        if high / low < 1 + 1e-9:
-            break
     gm = high
-    tau, slew, switch, tau1, tau2, left = figures(gm)
+    tau, slew, switch, left = figures(gm)
+    tau1, tau2 = time_constants(gm, load_f, parasitic_f, ci_f, cs_f, switch)
     return Settling(step_v=step_v, beta=beta, load_effective_f=load_effective, gm_s=gm,
                     gbw_hz=gm / (2 * math.pi * load_effective), slew_v_per_s=slew, tail_a=2 * slew * load_effective,
-                    tau_s=tau, switch_ohm=switch, tau1_s=tau1, tau2_s=tau2, error=left)
+                    tau_s=tau, switch_ohm=switch, tau1_s=float(tau1), tau2_s=float(tau2), error=left)
 
 
 def sampling_error(peak_sndr_db):
@@ -254,14 +247,21 @@ class Timing:
     period_s: float
     phase_s: float
     edge_s: float
+    delay_s: float           # phi1d and phi2d after phi1 and phi2
     gap_s: float             # phi1 falling to phi2 rising, the most that the phase leaves
-    decision_s: float        # the comparator's decision must be valid when phi2 rises
+    decision_s: float        # the decision must be valid one edge before phi2d rises, where the DAC switches close
 
 
-def timing(fs_hz, phase_s, edge_s):
+def timing(fs_hz, phase_s, edge_s, delay_s):
+    """Charge moves from phi2d rising and must settle in the phase before phi2 falls, so phi2 is high for the
+    delay and the phase, and the gap is what half a period leaves after that and one edge."""
     period = 1 / checked("fs", "Hz", fs_hz, positive=True)
-    gap = period / 2 - checked("phase", "s", phase_s, positive=True) - checked("edge", "s", edge_s, positive=True)
+    phase_s = checked("phase", "s", phase_s, positive=True)
+    edge_s = checked("edge", "s", edge_s, positive=True)
+    delay_s = checked("delay", "s", delay_s)
+    gap = period / 2 - phase_s - delay_s - edge_s
     if gap <= edge_s:
-        raise SpecError(f"a phase of {phase_s:.3g} s with {edge_s:.3g} s edges leaves no non-overlap gap in "
-                        f"half a period of {period / 2:.3g} s")
-    return Timing(period_s=period, phase_s=phase_s, edge_s=edge_s, gap_s=gap, decision_s=gap - edge_s)
+        raise SpecError(f"a phase of {phase_s:.3g} s after a {delay_s:.3g} s delay with {edge_s:.3g} s edges "
+                        f"leaves no non-overlap gap in half a period of {period / 2:.3g} s")
+    return Timing(period_s=period, phase_s=phase_s, edge_s=edge_s, delay_s=delay_s, gap_s=gap,
+                  decision_s=gap + delay_s - edge_s)

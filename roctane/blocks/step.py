@@ -26,6 +26,8 @@ class StepTwo:
     def misses(self):
         found = [f"confirmation run {run.label}: {run.peak_db:.2f} dB below {run.bar_db:g} dB"
                  for run in self.runs if not run.met]
+        found += [f"switch {row.spec.name}: {row.worst[4]:.0f} Ohm at its widest tried, above {row.spec.limit_ohm:.0f} Ohm"
+                  for row in self.switches if not row.met]
         found += [f"planned {check.figure}: {check.planned:.4g} {check.unit} misses "
                   f"{'at least' if check.at_least else 'at most'} {check.limit:.4g} {check.unit}"
                   for check in self.checks if not check.met]
@@ -75,23 +77,54 @@ def step_two(target, topology, settings, planned, corner_hz, sweeps, jobs, work)
 
 
 def switch_results(spec, target, work, jobs):
-    """Each switch of the spec at the reference size over its range, and a virtual-ground switch over its kick."""
-    devices, ranges = [], []
+    """The width of each switch of the spec whose worst point over its range, at every corner point, meets its
+    limit: swept at the reference size, then again at widths scaled by the miss, because Ron does not fall
+    as 1/W. A virtual-ground switch is also swept over its kick at each width."""
+    points = switches.target_points(target)
+    factors = {row.name: 1.0 for row in spec.switches}
+    found = {}
+    for attempt in range(1 + derive.WIDTH_ROUNDS):
+        swept = _sweep_at(spec, factors, points, Path(work) / f"round{attempt}", jobs)
+        found = {name: (factors[name.split("@")[0]], worst) for name, worst in swept.items()}
+        if attempt == 0:
+            reference = {row.name: swept[row.name] for row in spec.switches}
+        done = True
+        for row in spec.switches:
+            ohms = swept[row.name][4]
+            factor = factors[row.name]
+            if ohms <= row.limit_ohm and (ohms >= derive.WIDTH_CLOSE * row.limit_ohm
+                                          or factor <= derive.least_factor(row.kind) * (1 + 1e-9)):
+                continue
+            done = False
+            factors[row.name] = max(factor * ohms / row.limit_ohm / derive.WIDTH_CLOSE ** 0.5,
+                                    derive.least_factor(row.kind))
+        if done:
+            break
+    results = []
     for row in spec.switches:
-        devices.append((row.name, derive.reference_devices(row.kind), row.range_v))
+        factor, worst = found[row.name]
+        kicked = found.get(row.name + "@kicked")
+        results.append(record.SwitchResult(spec=row, factor=factor, worst=worst, reference=reference[row.name],
+                                           kicked=kicked[1] if kicked else None,
+                                           met=worst[4] <= row.limit_ohm))
+    return tuple(results)
+
+
+def _sweep_at(spec, factors, points, folder, jobs):
+    chosen = []
+    for row in spec.switches:
+        devices = derive.scaled_devices(row.kind, factors[row.name])
+        chosen.append(switches.Switch(row.name, devices, row.range_v))
         if row.kicked_range_v is not None:
             # a kick below vss is swept from 0 V; the report gives the low end as computed
             low, high = row.kicked_range_v
-            devices.append((row.name + "@kicked", derive.reference_devices(row.kind), (max(low, 0.0), high)))
-    swept = switches.sweep([switches.Switch(name, tuple(switches.Device(*device) for device in kinds), span)
-                            for name, kinds, span in devices],
-                           switches.target_points(target), Path(work), jobs)
+            chosen.append(switches.Switch(row.name + "@kicked", devices, (max(low, 0.0), high)))
+    swept = switches.sweep(chosen, points, folder, jobs)
     worst = {}
     for name, result in swept.items():
         point = result.worst()
         worst[name] = (point.process, point.supply_v, point.temperature_c, point.node_v, point.ohms)
-    return tuple(record.SwitchResult(spec=row, worst=worst[row.name],
-                                     kicked=worst.get(row.name + "@kicked")) for row in spec.switches)
+    return worst
 
 
 def run(path, command, jobs=1, work="build/blocks", write=True):
@@ -126,8 +159,9 @@ def summary(target, sweeps, result):
     lines.append(f"  gap {spec.timing.gap_s * 1e9:.2f} ns, decision {spec.timing.decision_s * 1e9:.2f} ns, "
                  f"offset {result.offset_v * 1e3:g} mV, hysteresis {result.hysteresis_v * 1e3:g} mV")
     for row in result.switches:
-        lines.append(f"  {row.spec.name}: limit {row.spec.limit_ohm:.0f} Ohm, reference worst {row.worst[4]:.0f} Ohm, "
-                     f"width factor {row.scale:.3g}")
+        lines.append(f"  {row.spec.name}: limit {row.spec.limit_ohm:.0f} Ohm, worst {row.worst[4]:.0f} Ohm at W "
+                     + "/".join(f"{width:.3g}" for width in row.widths_um) + " um"
+                     + ("" if row.met else ", misses its limit"))
     for run in result.runs:
         lines.append(f"  confirm {run.label}: {run.peak_db:.2f} dB" + ("" if run.met else f" below {run.bar_db:g} dB"))
     for miss in result.misses:

@@ -68,6 +68,7 @@ class Settling:
     load_f: float = quantity("F")                          # CL1, load at the OTA output
     switch_ohm: float = quantity("Ohm")                    # Rg1, switch resistance in the integrating path
     phase_s: float = quantity("s", positive=True)          # integrating phase available for settling
+    edge_s: float = quantity("s", default=1e-9, positive=True)   # ramp of the phase edge
 
     def __post_init__(self):
         check_parameters(self)
@@ -133,12 +134,93 @@ def time_constants(gm, c_load, c_input, c_int, c_sample, r_switch):
     return taus[0], taus[1]
 
 
-def settling_error(phase, tau1, tau2):
-    """Fraction of a step not yet settled after the phase, equation 3.19 (sum of both exponentials)."""
-    phase = checked("phase", "s", phase)
-    tau1, tau2 = checked("tau1", "s", tau1), checked("tau2", "s", tau2)
-    error = sum(math.exp(-phase / tau) for tau in (tau1, tau2) if tau > 0)
-    return min(error, 1.0)
+def pair_current(summing_v, gm, current):
+    """Output current of a square-law input pair into one side: gm for small inputs, +/- current (half the
+    tail) once the pair is steered, at a differential input of sqrt(2) times the overdrive."""
+    if math.isinf(current):
+        return -gm * summing_v
+    overdrive = 2 * current / gm
+    y = np.clip(2 * summing_v / overdrive, -math.sqrt(2), math.sqrt(2))
+    return -current * y * np.sqrt(1 - y * y / 4)
+
+
+def half_circuit_error(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, edge=1e-9):
+    """Fraction of each output step (a side) still missing at the end of the phase, from the time response of
+    the integrating phase: the far plate of Cs ramps over one edge, through the switches into the summing
+    node (Cp to ground), Ci to the output (CL to ground), and a pair of gm that gives at most +/- current.
+    The summing-node kick couples through Ci, so the output first moves the wrong way before it slews; the
+    unit residues of 3.19 miss that. The OTA's DC gain is taken as infinite, so the end value is Cs/Ci times
+    the plate's move."""
+    steps = np.atleast_1d(np.asarray(steps_v, dtype=float))
+    if not np.all(np.isfinite(steps)) or np.any(steps < 0):
+        raise ParameterError("half_circuit_error: steps (V) must be finite and not negative")
+    cs, ci = checked("cs", "F", cs, positive=True), checked("ci", "F", ci, positive=True)
+    cp, cl = checked("cp", "F", cp), checked("cl", "F", cl)
+    r_switch = checked("r_switch", "Ohm", r_switch)
+    gm = checked("gm", "S", gm, positive=True)
+    current = checked("current", "A", current, positive=True, infinite=True)
+    phase, edge = checked("phase", "s", phase, positive=True), checked("edge", "s", edge, positive=True)
+    if edge >= phase:
+        raise ParameterError(f"half_circuit_error: the edge ({edge} s) must be shorter than the phase ({phase} s)")
+    plate = -steps * ci / cs          # the move of Cs's far plate that lifts the output by the step
+    # a switch time constant far below the edge is taken as a short, which keeps the steps few
+    through_switch = r_switch > 0 and r_switch * cs > edge / 200
+    tau_fast = min(value for value in time_constants(gm, cl, cp, ci, cs, r_switch if through_switch else 0.0)
+                   if value > 0)
+    (a, b), (c, d) = np.linalg.inv(np.array([[(0.0 if through_switch else cs) + cp + ci, -ci], [-ci, cl + ci]]))
+
+    def rates(t, state, ramping):
+        if through_switch:
+            charge_v, summing, _ = state          # voltage across Cs, summing node, output
+            flow = (plate * (t / edge if ramping else 1.0) - charge_v - summing) / r_switch
+        else:
+            summing, _ = state
+            flow = cs * plate / edge if ramping else 0.0 * plate
+        pulled = pair_current(summing, gm, current)
+        moves = (a * flow + b * pulled, c * flow + d * pulled)
+        return np.stack(((flow / cs,) if through_switch else ()) + moves)
+
+    state = np.zeros((3 if through_switch else 2, steps.size))
+    # the ramp and the hold as two runs of whole steps, so no step straddles the ramp's corner
+    for ramping, start, span, limit in ((True, 0.0, edge, min(edge / 20, tau_fast / 4)),
+                                        (False, edge, phase - edge, min(tau_fast / 4, phase / 300))):
+        count = max(1, math.ceil(span / limit))
+        dt = span / count
+        for k in range(count):
+            t = start + k * dt
+            k1 = rates(t, state, ramping)
+            k2 = rates(t + dt / 2, state + dt / 2 * k1, ramping)
+            k3 = rates(t + dt / 2, state + dt / 2 * k2, ramping)
+            k4 = rates(t + dt, state + dt * k3, ramping)
+            state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    out = state[-1]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        error = np.where(steps > 0, (steps - out) / np.where(steps > 0, steps, 1.0), 0.0)
+    return error
+
+
+STEP_GRID_V = np.concatenate(([0.0], np.geomspace(1e-4, 4.0, 64)))   # output steps a side
+
+
+def settling_table(integrator, cs_f, half_period_s):
+    """What each output step of the grid (a side) becomes in one integrating phase, as (steps, settled, linear),
+    or None for an integrator that settles at once. With a Settling the half circuit is solved in time, its
+    current limit from the slew rate into the effective load; with a slew rate alone the step is cut at what
+    slews in half a period. linear is True where no current limit is set, so every step keeps one share."""
+    slew = integrator.slew_v_per_s
+    s = integrator.settling
+    if s is None:
+        if math.isinf(slew):
+            return None
+        return STEP_GRID_V, np.minimum(STEP_GRID_V, slew * half_period_s), False
+    ci, cp = integrator.ci_f, integrator.parasitic_f
+    cs_f = checked("cs", "F", cs_f, positive=True)
+    load_effective = s.load_f + ci * (cs_f + cp) / (ci + cs_f + cp)
+    current = slew * load_effective
+    linear = math.isinf(current)
+    steps = STEP_GRID_V[-1:] if linear else STEP_GRID_V
+    error = half_circuit_error(steps, cs_f, ci, cp, s.load_f, s.switch_ohm, s.gm_s, current, s.phase_s, s.edge_s)
+    return steps, steps * (1 - error), linear
 
 
 def distortion_coefficients(hd2, hd3, hd4, hd5, amplitude):

@@ -8,7 +8,7 @@ from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, Quantizer, Set
 from roctane.loop.topology import TOPOLOGIES, feedforward2
 from roctane.target import TargetError, number
 
-INTEGRATOR_KEYS = ("ci_f", "dc_gain_db", "parasitic_f", "gm_s", "load_f", "switch_ohm", "phase_s", "slew_v_per_s",
+INTEGRATOR_KEYS = ("ci_f", "dc_gain_db", "parasitic_f", "gm_s", "load_f", "switch_ohm", "phase_s", "tail_a",
                    "swing_v", "hd2", "hd3", "hd_amplitude_v", "ota_noise_uv", "ota_corner_hz", "switch_w_m",
                    "switch_l_m", "injection_mismatch")
 PLAN_KEYS = ("temperature_c", "jitter_rms_s", "cap_mismatch", "input_cm_v", "out_cm_error_v", "comparator_offset_v",
@@ -102,7 +102,8 @@ def planned_loop(target, topology):
             ci_f=ci,
             dc_gain=10 ** (get("dc_gain_db", positive=True) / 20),
             parasitic_f=get("parasitic_f", low=0.0),
-            slew_v_per_s=get("slew_v_per_s", positive=True),
+            slew_v_per_s=slew_of(get("tail_a", positive=True), cs, ci, get("parasitic_f", low=0.0),
+                                 get("load_f", low=0.0)),
             swing_v=get("swing_v", positive=True),
             distortion=distortion_coefficients(get("hd2", low=0.0), get("hd3", low=0.0), 0.0, 0.0,
                                                get("hd_amplitude_v", positive=True)),
@@ -122,6 +123,11 @@ def planned_loop(target, topology):
                 quantizer=Quantizer(offset_v=number(plan, "comparator_offset_v", "plan"),
                                     hysteresis_v=number(plan, "comparator_hysteresis_v", "plan", low=0.0)),
                 integrators=tuple(integrators))
+
+
+def slew_of(tail_a, cs_f, ci_f, parasitic_f, load_f):
+    """Slew rate a side: half the tail into the load besides Ci plus Ci in series with Cs and Cp."""
+    return tail_a / 2 / (load_f + ci_f * (cs_f + parasitic_f) / (ci_f + cs_f + parasitic_f))
 
 
 def ideal_loop(target, topology):

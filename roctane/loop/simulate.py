@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from roctane.loop import spectrum
-from roctane.loop.models import Loop, ParameterError, leak, settling_error, shaped_noise, time_constants
+from roctane.loop.models import Loop, ParameterError, leak, settling_table, shaped_noise
 
 BLOCK = 4096
 HALF = np.array([[0.5], [-0.5]])   # differential to the two sides
@@ -102,30 +102,19 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
         gain_total[position[branch.target]] += branch.gain
     ci_error = per_seed((n, 2), mismatch)                                   # (n, 2, 1, seeds)
 
-    # PER INTEGRATOR: leak, linear settling, slewing, noise gain
+    # PER INTEGRATOR: leak, settling and slewing, noise gain
     pole = np.ones(n)
     factor = np.ones(n)
-    kept = np.ones(n)
-    slew = np.full(n, math.inf)
-    tau = np.zeros((n, 2))
-    phase = np.zeros(n)
+    tables = [None] * n
     noise_sigma = np.zeros(n)
     for p, model in enumerate(stored):
         pole[p], factor[p] = leak(model.dc_gain, gain_total[p], model.parasitic_f / model.ci_f)
-        if model.settling is not None:
-            s = model.settling
-            tau[p] = time_constants(s.gm_s, s.load_f, model.parasitic_f, model.ci_f,
-                                    gain_total[p] * model.ci_f, s.switch_ohm)
-            phase[p] = s.phase_s
-            kept[p] = 1 - settling_error(phase[p], *tau[p])
-        if math.isfinite(model.slew_v_per_s):
-            slew[p] = model.slew_v_per_s
-            if model.settling is None:
-                phase[p] = 1 / fs / 2
+        table = settling_table(model, gain_total[p] * model.ci_f, 1 / fs / 2)
+        if table is not None and table[2]:
+            # without a current limit the settling error is a fixed share of every step
+            factor[p] *= table[1][-1] / table[0][-1]
         else:
-            # without slewing the settling error is a fixed share of every step
-            factor[p] *= kept[p]
-            kept[p] = 1.0
+            tables[p] = table
         noise_sigma[p] = math.sqrt(model.noise_sampling_v2 + model.noise_integrating_v2) * gain_total[p] * factor[p]
 
     plans = []
@@ -155,14 +144,14 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
             if model.injection_v:
                 injection[row] = model.injection_v * (1 + per_seed((2,), model.injection_mismatch))
         swing = np.array([m.swing_v for m in models]).reshape(column)
-        slewing = np.isfinite(slew[part]).any()
+        settle = [(row, tables[p][0], tables[p][1]) for row, p in enumerate(members) if tables[p] is not None]
         plans.append((
             part, matrix, gains, belongs,
             pole[part].reshape(column) if np.any(pole[part] != 1) else None,
             tuple(distortion[:, k].reshape(column) if np.any(distortion[:, k]) else None
                   for k in range(highest + 1)) if highest >= 0 else None,
             injection if np.any(injection) else None,
-            _slewing_plan(slew[part], phase[part], tau[part], kept[part]) if slewing else None,
+            settle or None,
             (-swing, swing) if np.isfinite(swing).any() else None,
         ))
 
@@ -274,7 +263,9 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
                 if injection is not None:
                     moved += injection
                 if settle is not None:
-                    moved = _slew_and_settle(moved, *settle)
+                    for row, steps, settled in settle:
+                        step = moved[row]
+                        moved[row] = np.copysign(np.interp(np.abs(step), steps, settled), step)
                 target = new[part]
                 if poles is not None:
                     np.multiply(poles, old[part], out=target)
@@ -298,37 +289,6 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
     return Simulation(output=output, peak_v=peak.max(axis=1).reshape(n, lanes)[inverse],
                       lane_level=np.repeat(np.arange(n_levels), n_seeds),
                       lane_seed=np.tile(np.arange(n_seeds), n_levels))
-
-
-def _slewing_plan(slew, phase, tau, kept):
-    """Per-integrator settings of a stage that slews; an integrator that does not slew passes its step on."""
-    slews = np.isfinite(slew)
-    slew = np.where(slews, slew, 1e300)
-    tau1 = np.where(slews, np.maximum(tau[:, 0], 1e-300), 1e-300)
-    tau2 = np.where(slews, np.maximum(tau[:, 1], 1e-300), 1e-300)
-    phase = np.where(slews, phase, 1.0)
-    kept = np.where(slews, kept, 1.0)
-    linear = slew * tau1
-    shape = (-1, 1, 1, 1)
-    return ((1 / linear).reshape(shape), linear.reshape(shape), slew.reshape(shape), phase.reshape(shape),
-            tau1.reshape(shape), tau2.reshape(shape), kept.reshape(shape))
-
-
-def _slew_and_settle(step, inverse_linear, linear, slew, phase, tau1, tau2, kept):
-    """Slewing at the OTA's limit, then two-pole settling (equation 3.19) over what is left of the phase."""
-    size = np.abs(step)
-    if (size * inverse_linear).max() <= 1:
-        step *= kept
-        return step
-    left = size - linear
-    np.maximum(left, 0.0, out=left)
-    left /= -slew
-    left += phase
-    error = np.exp(-left / tau1)
-    error += np.exp(-left / tau2)
-    error *= np.minimum(size, linear)
-    settled = np.where(left > 0, size - np.minimum(error, size), slew * phase)
-    return np.copysign(settled, step)
 
 
 def sweep(topology, loop, levels_dbfs, tone_hz, bandwidth_hz, seeds=(1, 2, 3, 4), n_points=2 ** 17,

@@ -9,7 +9,7 @@
 .param vcmi_level=0.45
 .param vref_level=0.9
 .param rdc=1e12
-.param fdensity=1e3
+.param fdensity=100
 .csparam cs={cs}
 .csparam ci={ci}
 .csparam fdensity={fdensity}

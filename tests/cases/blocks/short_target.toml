@@ -35,6 +35,7 @@ first_ota_dc_gain_db = 60.0     # the specification's row
 settling_error = 1e-3
 phase_s = 180e-9
 edge_s = 1e-9
+delay_s = 2e-9                  # phi1d and phi2d after phi1 and phi2
 swing_margin = 0.2
 gm_over_id = 15.0               # input pair, links the slew rate to gm
 switch_share = 0.25             # integrating-path switches against the OTA's time constant
@@ -63,11 +64,11 @@ fall_s = 1e-9
 ci_f = 6.4e-12
 dc_gain_db = 60.0
 parasitic_f = 0.5e-12
-gm_s = 283e-6
+gm_s = 380e-6                   # step two's settling limit with margin
 load_f = 2.2e-12
-switch_ohm = 3e3
+switch_ohm = 2.2e3
 phase_s = 180e-9
-slew_v_per_s = 18e6             # a side
+tail_a = 52e-6                  # input pair; half of it slews each side
 swing_v = 0.3                   # a side
 hd2 = 0.0                       # cancels between the sides
 hd3 = 1e-4                      # assumed, at hd_amplitude_v
@@ -86,7 +87,7 @@ gm_s = 140e-6
 load_f = 1.2e-12
 switch_ohm = 4e3
 phase_s = 180e-9
-slew_v_per_s = 9e6
+tail_a = 20e-6
 swing_v = 0.3
 hd2 = 0.0                       # cancels between the sides
 hd3 = 1e-4                      # assumed, at hd_amplitude_v

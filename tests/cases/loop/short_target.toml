@@ -46,7 +46,7 @@ gm_s = 283e-6
 load_f = 2.2e-12
 switch_ohm = 4e3
 phase_s = 180e-9
-slew_v_per_s = 18e6             # a side
+tail_a = 48e-6                  # input pair; half of it slews each side
 swing_v = 0.3                   # a side
 hd2 = 0.0                       # cancels between the sides
 hd3 = 1e-4                      # assumed, at hd_amplitude_v
@@ -65,7 +65,7 @@ gm_s = 140e-6
 load_f = 1.2e-12
 switch_ohm = 4e3
 phase_s = 180e-9
-slew_v_per_s = 9e6
+tail_a = 20e-6
 swing_v = 0.3
 hd2 = 0.0                       # cancels between the sides
 hd3 = 1e-4                      # assumed, at hd_amplitude_v

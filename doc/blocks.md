@@ -31,18 +31,27 @@ file as it was.
   first OTA also carries the specification's 60 dB row, which is the larger.
 - Output swing. The largest integrator output of step one's planned run up to its peak level, plus 20 %.
 - GBW and slew rate. The largest single-cycle step (full-scale input against a DAC of the opposite sign for the
-  first integrator, the first integrator at its swing for the second) must settle to 0.1 % in 180 ns. Slewing
-  and linear settling are computed together as the loop's integrator does it, with both poles of the thesis's
-  A.9 (Appendix A) and the switches at their limit. The slew rate follows from gm through the input pair's
-  gm/ID, because half the tail current slews each output. The least gm that meets the error is the limit, and
-  GBW is gm over 2 pi times the effective load.
+  first integrator, the first integrator at its swing for the second) must settle to 0.1 % in 180 ns. The
+  integrating phase of the thesis's A.9 circuit (Appendix A) is solved in time: the far plate of Cs ramps over
+  a 1 ns edge, the charge flows through the switches into the summing node with Cp, and Ci feeds the output
+  with CL, driven by a square-law input pair. The kick of the summing node couples through Ci and moves the
+  output the wrong way first, so slewing and linear settling come out together, with both poles and the
+  switches at their limit. The pair's current limit follows from gm through its gm/ID, because half the tail
+  slews each output. The least gm that meets the error is the limit, and GBW is gm over 2 pi times the
+  effective load. The loop uses the same response, tabulated over step sizes.
 - Switches. The integrating path's switches get a share of the OTA's time constant. The sampling path's
   switches must settle a single RC to half an LSB at the target's SNDR in the phase. Each switch is then swept
-  at a reference size over its node range at all twelve corner points (`roctane/blocks/switches.py`), and the
-  report gives the width factor that brings its worst point to the limit. Mid-rail switches are LVT
-  transmission gates. The virtual-ground and `vcmi` switches are LVT nfets.
-- Clock and comparator. The non-overlap gap is what half a period leaves after the phase and one edge. The
-  comparator's decision must be valid when phi2 rises. Offset and hysteresis are searched on a grid in the
+  over its node range at all twelve corner points (`roctane/blocks/switches.py`), first at a reference size
+  and then at widths scaled by its miss, until its worst point lies within 5 % under the limit or the width
+  reaches the kit's 0.42 um. Ron does not fall as 1/W, so one scaling from the reference size can miss by a
+  quarter (design review of step two, finding S3). Mid-rail switches are LVT transmission gates. The
+  virtual-ground and `vcmi` switches are LVT nfets. Their limit holds over the settled range of the summing
+  node, and the kick is left to the integrator's settling testbench, because a static sweep over the kick
+  overstates the resistance of a switch that conducts through its lower terminal (finding S4).
+- Clock and comparator. Charge moves from phi2d rising, so phi2 is high for the 2 ns delay of phi2d and the
+  180 ns phase, and the non-overlap gap is what half a period leaves after that and one edge. The comparator
+  decides when phi1 falls, and its decision must be valid one edge before phi2d rises, where the DAC switches
+  close. Offset and hysteresis are searched on a grid in the
   loop, and the limit is the largest value that costs at most 1 dB of peak SNDR and keeps both integrators in
   their swing.
 - Jitter. The share of the noise budget at the band edge with the peak input.
@@ -60,14 +69,17 @@ with the sampling-phase term. The integrating case holds Cs between two such swi
 around a noiseless high-gain amplifier, and its output noise, referred by (Ci/Cs)^2, is compared with the
 integrating-phase term. The amplifier is ideal because the OTA's noise is a separate figure of ours.
 
-The kit's channel noise of an on switch with no voltage across it reads low. At tt, 125 C, .noise gives 0.874
-of kT/Cs for both terms, so the formula sits 14 % above it and outside the 10 % band. Its BSIM4 models use
+The kit's channel noise of an on switch with no voltage across it reads low. At tt, 125 C, 1.8 V with
+Cs = 1 pF, .noise gives 0.874 of kT/Cs for both terms, so the formula sits 14 % above it and outside the 10 %
+band. At ss, -40 C, 1.62 V with Cs = 2 pF it gives 0.743, and the formula sits 34 % above it. Its BSIM4 models use
 tnoimod = 1, and with tnoimod = 0 in a scratch copy the same deck gives 0.994. No switch size, corner or
 temperature brings the kit inside the band (L of 2 to 8 um comes closest, at 0.907). The plain comparison
-therefore stays as a strict xfail and is listed as `roctane:step2:ktc_noise_kit`. A second comparison
-multiplies the formula by the kit's own channel-noise factor, measured in the same session from the
-low-frequency noise density and the AC corner of each circuit. It checks the capacitor, temperature and phase
-dependence of the formula and its referral, and it is the test that the `ktc_factor_two` fault must fail.
+therefore stays as a strict xfail at both points and is listed as `roctane:step2:ktc_noise_kit`. A second
+comparison multiplies the formula by the kit's own channel-noise factor, measured in the same session from the
+low-frequency noise density and the AC corner of each circuit. It runs at both points, which differ in
+process, temperature, supply and both capacitors, so it checks the capacitance, temperature and phase
+dependence of the formula and its referral (a formula with its temperature or its capacitance held fixed
+fails it). It is the test that the `ktc_factor_two` fault must fail.
 
 The formula is the larger of the two, so a limit derived from it is on the safe side of the kit.
 

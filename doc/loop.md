@@ -57,8 +57,8 @@ peak, the dynamic range and the largest output of each integrator a side.
 | Error | Parameter (unit) | Model |
 |---|---|---|
 | finite OTA gain | `dc_gain` (V/V), `parasitic_f` (F) | charge balance of the bottom-plate integrator: pole (1 + (1 + kp)/A) / (1 + (1 + k + kp)/A), branch gains divided by 1 + (1 + k + kp)/A, with k the sum of branch gains and kp = Cp/Ci |
-| two-pole settling | `Settling`: `gm_s` (S), `load_f` (F), `switch_ohm` (Ohm), `phase_s` (s) | time constants from the roots of A.9; the step falls short by exp(-T/tau1) + exp(-T/tau2) (equation 3.19) |
-| slew rate | `slew_v_per_s` (V/s, a side) | the output slews until the remaining error over tau1 equals the slew rate, then settles as above over the rest of the phase |
+| two-pole settling | `Settling`: `gm_s` (S), `load_f` (F), `switch_ohm` (Ohm), `phase_s` (s), `edge_s` (s) | the integrating phase of A.9's circuit solved in time for each size of step (`half_circuit_error()`): the far plate of Cs ramps over the edge, through the switches into the summing node with Cp, Ci to the output with CL, and a square-law pair of gm; the kick through Ci first moves the output the wrong way |
+| slew rate | `slew_v_per_s` (V/s, a side) | the pair's current limit, the slew rate times the load besides Ci plus Ci in series with Cs and Cp; without a `Settling` the step is cut at what slews in half a period |
 | output clipping | `swing_v` (V, a side) | each side is held within the swing around the common mode |
 | harmonic distortion | `distortion` (1/V to 1/V^4) | equation 3.14 on each side's input step; `distortion_coefficients()` gives a0 to a3 from measured HD2 to HD5 (3.15 to 3.18) |
 | charge injection | `injection_v` (V, a side), `injection_mismatch` | added to each side every cycle; `charge_injection()` solves 3.22 to 3.25 for a given switch |
@@ -83,8 +83,13 @@ charge. We use the forms below.
   switch and capacitor give s C_g1 / (1 + s R_g1 C_g1), and only with that form does A.8 follow from A.5. A.7 is
   printed as Y_g1 = s C_int where Y_f1 is meant. The denominator A.9 itself is used as printed.
 - Equation 3.19 multiplies the whole integrator output by the settling factor. A held integrator keeps its
-  charge, so we apply the factor to the step of the cycle only. Applied to the whole output it would act as a
-  leak of exp(-T/tau) a cycle.
+  charge, so we apply the settling to the step of the cycle only. Applied to the whole output it would act as
+  a leak of exp(-T/tau) a cycle.
+- Equation 3.19 also gives both exponentials of A.9 a unit residue. In the circuit the kick of the summing
+  node couples through Ci and moves the output the wrong way first, which roughly doubles what the OTA must
+  slew. At the 230 uS that 3.19 with slewing gave for 0.1 % in the first integrator, the circuit leaves
+  1.87 % (design review of step two, finding S1). We therefore solve A.9's circuit in time, with the pair's current limit, and the loop looks each step
+  up in a table of that response over step sizes, built once for each run.
 - Equations 3.17 and 3.18 carry HD2 where the fourth and fifth harmonics of V^4 and V^5 give HD4 and HD5.
 - Equation 3.26 multiplies the sample index by (1 + jitter rand), so the timing error would grow with the index
   and, over 2^17 samples, make the phase of the input random. The text describes a deviation around each ideal
@@ -122,9 +127,9 @@ the limits it derives, and the first integrator's Ci, OTA noise and phi2 switche
 |---|---|---|---|
 | Ci, Cs | 6.4 pF, 1.6 pF | 2 pF, 0.5 pF | k = 0.25; Cs above the 1.48 pF that step two derives from kT/C |
 | OTA DC gain | 60 dB | 60 dB | the specification's limit for the first OTA |
-| gm, load, summing node | 283 uS, 2.2 pF, 0.5 pF | 140 uS, 1.2 pF, 0.25 pF | doc/ota_fc.md hand calculation; the second OTA at about half the current |
-| switch resistance in phi2 | 3 kOhm | 4 kOhm | two switches in series, below step two's 3.4 kOhm and 11.9 kOhm |
-| slew rate a side | 18 V/us | 9 V/us | doc/ota_fc.md, 40 uA into 2.2 pF |
+| gm, load, summing node | 380 uS, 2.2 pF, 0.5 pF | 140 uS, 1.2 pF, 0.25 pF | step two's settling limits (322 uS and 113 uS) with margin; `ota_fc` as drawn has 283 uS (doc/ota_fc.md), which step three must raise |
+| switch resistance in phi2 | 2.2 kOhm | 4 kOhm | two switches in series, below step two's 2.43 kOhm and 10.6 kOhm |
+| input-pair tail | 52 uA | 20 uA | half of it slews each side into the effective load: 6.9 V/us and 5.7 V/us; step two's limits are 43 uA and 15 uA |
 | swing a side | 0.3 V | 0.3 V | budget at ss, -40 C, 1.62 V |
 | HD3 at 0.2 V | -80 dB | -80 dB | assumed; HD2 cancels between the sides |
 | in-band OTA noise | 10 uV, 20 kHz corner | 20 uV | below step two's 10.76 uV and 47.4 uV |

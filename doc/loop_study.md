@@ -5,10 +5,11 @@ algebra in doc/loop_algebra.md. Every table below was printed by the command nam
 the target `design/sdm2/target.toml` of commit 0560f8e. `make loop-study` runs them all into `build/loop/`, and
 `python -m roctane.loop.study NAME --jobs N` runs one.
 
-Step two later changed three planned figures of the first integrator to meet its own limits (doc/blocks.md):
-Ci from 4 pF to 6.4 pF, the OTA's in-band noise from 12 uV to 10 uV and the phi2 switches from 4 kOhm to
-3 kOhm. With them the planned peak SNDR is 84.10 dB at -3 dBFS (`roctane blocks design/sdm2/target.toml`,
-in `design/sdm2/loop.toml`). The tables below were not run again with the new plan.
+Step two later changed the plan and the loop (doc/blocks.md). The first integrator's Ci went from 4 pF to
+6.4 pF, its OTA's in-band noise from 12 uV to 10 uV, its gm from 283 uS to 380 uS with a 52 uA tail, and its
+phi2 switches from 4 kOhm to 2.2 kOhm. The slew rate now follows from the tail current, and settling is the
+time response of the half circuit instead of equation 3.19 (doc/loop.md). With them the planned peak SNDR is
+83.93 dB at -3 dBFS (`roctane blocks design/sdm2/target.toml`, in `design/sdm2/loop.toml`). The tables below were not run again with the new plan.
 
 All runs use 2^17 points at fs = 2.56 MHz, a 10 kHz band (OSR 128) and four seeds (1 to 4) whose noise powers
 are averaged, unless a table says otherwise.

@@ -28,20 +28,20 @@ The peak of the ideal loop is 84.92 dB at -4 dBFS, where the input carries 0.161
 | Cp, planned | 0.500 pF | 0.250 pF | target [plan], summing node |
 | CL, planned | 2.200 pF | 1.200 pF | target [plan], output besides Ci |
 | DC gain | 60.0 dB | 38.6 dB | the leak may raise in-band quantization noise by 0.1 dB a zero; the first OTA also carries the specification's 60 dB row |
-| largest output a side | 230.9 mV | 182.6 mV | step one, planned blocks, up to the peak |
-| output swing a side | 277.0 mV | 219.1 mV | largest output plus 20 % |
-| largest step a side | 225.0 mV | 69.3 mV | full-scale input against the opposite DAC; int2 takes int1 at its swing |
+| largest output a side | 231.3 mV | 181.9 mV | step one, planned blocks, up to the peak |
+| output swing a side | 277.5 mV | 218.3 mV | largest output plus 20 % |
+| largest step a side | 225.0 mV | 69.4 mV | full-scale input against the opposite DAC; int2 takes int1 at its swing |
 | feedback factor | 0.753 | 0.727 | Ci / (Ci + Cs + Cp) |
 | effective load | 3.781 pF | 1.745 pF | CL + Ci in series with Cs + Cp |
-| gm | 230.3 uS | 101.2 uS | least that settles to 0.001 in 180 ns with slewing and both poles of A.9 |
-| GBW | 9.70 MHz | 9.22 MHz | gm / (2 pi effective load) |
-| slew rate a side | 4.06 V/us | 3.86 V/us | half the tail into the load, tail from gm at gm/ID 15 |
-| tail current | 30.7 uA | 13.5 uA | 2 gm / (gm/ID) |
-| time constants of A.9 | 24.5 ns, 2.78 ns | 26.1 ns, 3.60 ns | with the switches at their limit |
-| integrating-path switches | 3.41 kOhm | 11.86 kOhm | 0.25 of the OTA's time constant, in series |
+| gm | 322.5 uS | 113.2 uS | least that settles to 0.001 in 180 ns, from the time response of the half circuit (the kick through Ci, slewing and both poles of A.9) |
+| GBW | 13.57 MHz | 10.32 MHz | gm / (2 pi effective load) |
+| slew rate a side | 5.69 V/us | 4.32 V/us | half the tail into the load, tail from gm at gm/ID 15 |
+| tail current | 43.0 uA | 15.1 uA | 2 gm / (gm/ID) |
+| time constants of A.9 | 17.5 ns, 1.98 ns | 23.3 ns, 3.22 ns | with the switches at their limit |
+| integrating-path switches | 2.43 kOhm | 10.60 kOhm | 0.25 of the OTA's time constant, in series |
 | sampling-path switches | 11.60 kOhm | 37.11 kOhm | one RC to 6.1e-05 (half an LSB at the target's SNDR) in the phase, in series |
 | summing node | 0.35 to 0.60 V | 0.45 to 0.45 V | vcmi plus the reference common mode minus the input's |
-| first phi2 kick | 450 mV | 92 mV | largest left-plate move on Cs against Cp and Ci in series with CL |
+| first phi2 kick | 450 mV | 93 mV | largest left-plate move on Cs against Cp and Ci in series with CL |
 
 The slew rate and gm are one pair on the trade-off that gm/ID sets. Step three may move along it and checks its own pair with the same settling model.
 
@@ -49,8 +49,8 @@ The slew rate and gm are one pair on the trade-off that gm/ID sets. Step three m
 
 | Figure | Limit | Basis |
 |---|---|---|
-| non-overlap gap | at most 14.31 ns | half a period less the 180 ns phase and one 1 ns edge |
-| comparator decision time | at most 13.31 ns | valid when phi2 rises, one edge before it |
+| non-overlap gap | at most 12.31 ns | half a period less the 180 ns phase, the 2 ns delay of phi2d and one 1 ns edge |
+| comparator decision time | at most 13.31 ns | from phi1 falling, valid one edge before phi2d rises, where the DAC switches close |
 | comparator offset | at most 50 mV | largest on the grid that costs at most 1 dB of peak SNDR and keeps both integrators in their swing |
 | comparator hysteresis | at most 5 mV | the same |
 | clock jitter | at most 1.71 ns rms | noise budget |
@@ -59,46 +59,46 @@ The loop has no model of the decision time, so that limit stands on the timing a
 
 | Search run | Peak SNDR (dB) | at (dBFS) | Largest outputs a side (mV) |
 |---|---|---|---|
-| search_planned | 84.10 | -3 | 231, 183 |
-| offset@0.001 | 84.04 | -3 | 231, 183 |
-| offset@0.002 | 83.98 | -3 | 230, 184 |
-| offset@0.005 | 84.10 | -3 | 231, 183 |
-| offset@0.01 | 83.73 | -3 | 231, 183 |
-| offset@0.02 | 84.35 | -3 | 231, 180 |
-| offset@0.05 | 84.27 | -3 | 231, 214 |
-| offset@0.1 | 83.88 | -3 | 245, 260 |
-| offset@0.2 | 83.94 | -4 | 300, 300 |
-| hysteresis@0.001 | 83.87 | -4 | 229, 148 |
-| hysteresis@0.002 | 84.10 | -3 | 231, 183 |
-| hysteresis@0.005 | 83.11 | -3 | 235, 196 |
-| hysteresis@0.01 | 81.96 | -3 | 251, 206 |
-| hysteresis@0.02 | 78.99 | -4 | 279, 195 |
-| hysteresis@0.05 | 69.94 | -5 | 300, 245 |
-| hysteresis@0.1 | 49.37 | -3 | 300, 300 |
-| hysteresis@0.2 | 37.64 | -1 | 300, 300 |
+| search_planned | 83.93 | -3 | 231, 182 |
+| offset@0.001 | 84.02 | -3 | 231, 177 |
+| offset@0.002 | 84.21 | -3 | 231, 171 |
+| offset@0.005 | 83.93 | -3 | 231, 182 |
+| offset@0.01 | 83.85 | -3 | 230, 182 |
+| offset@0.02 | 83.98 | -4 | 231, 156 |
+| offset@0.05 | 83.83 | -4 | 230, 181 |
+| offset@0.1 | 83.79 | -4 | 245, 222 |
+| offset@0.2 | 84.28 | -3 | 300, 300 |
+| hysteresis@0.001 | 83.89 | -3 | 230, 183 |
+| hysteresis@0.002 | 83.93 | -3 | 231, 182 |
+| hysteresis@0.005 | 83.75 | -3 | 242, 189 |
+| hysteresis@0.01 | 82.14 | -3 | 255, 204 |
+| hysteresis@0.02 | 79.19 | -3 | 283, 235 |
+| hysteresis@0.05 | 69.41 | -4 | 300, 291 |
+| hysteresis@0.1 | 49.26 | -3 | 300, 300 |
+| hysteresis@0.2 | 37.66 | -1 | 300, 300 |
 
 ## Switches
 
-Each switch is swept at the reference size over its node range at every corner point of the target (tt, ss, ff at 1.62 V and 1.98 V, -40 C and 125 C) with the kit's models. The width factor is what the reference devices need to meet the limit at their worst point; step three sizes the switches.
+Each switch is swept over its node range at every corner point of the target (tt, ss, ff at 1.62 V and 1.98 V, -40 C and 125 C) with the kit's models, first at the reference size and then at widths scaled by its miss until its worst point lies within 5 % under the limit, or at the kit's narrowest 0.42 um. The widths are what the limits imply at L as given. Step three sizes the switches.
 
-| Switch | Phase | Node | Kind | Range (V) | Limit | Reference worst | at | Width factor |
+| Switch | Phase | Node | Devices | Range (V) | Limit | Worst | at | At the reference size |
 |---|---|---|---|---|---|---|---|---|
-| int1_input | phi1d | inp, inn | nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 | 0.30 to 1.45 | 5.80 kOhm | 16.70 kOhm | ss, 1.62 V, -40 C, 0.82 V | 2.88 |
-| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 1/0.15 | 0.40 to 0.50 | 5.80 kOhm | 2.53 kOhm | ss, 1.62 V, 125 C, 0.50 V | 0.436 |
-| int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 | 1.30 to 1.40 | 1.70 kOhm | 4.26 kOhm | ss, 1.98 V, 125 C, 1.30 V | 2.5 |
-| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 | 0.40 to 0.50 | 1.70 kOhm | 2.46 kOhm | ss, 1.62 V, 125 C, 0.50 V | 1.44 |
-| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 1/0.15 | 0.35 to 0.60 | 1.70 kOhm | 3.39 kOhm | ss, 1.62 V, 125 C, 0.60 V | 1.99 |
-| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 | 0.62 to 1.18 | 18.55 kOhm | 16.62 kOhm | ss, 1.62 V, -40 C, 0.84 V | 0.896 |
-| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 1/0.15 | 0.40 to 0.50 | 18.55 kOhm | 2.53 kOhm | ss, 1.62 V, 125 C, 0.50 V | 0.136 |
-| int2_common | phi2d | vcm | nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 | 0.85 to 0.95 | 5.93 kOhm | 16.22 kOhm | ss, 1.62 V, -40 C, 0.85 V | 2.73 |
-| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 1/0.15 | 0.40 to 0.50 | 5.93 kOhm | 2.53 kOhm | ss, 1.62 V, 125 C, 0.50 V | 0.426 |
+| int1_input | phi1d | inp, inn | nfet_01v8_lvt 2.66/0.15 with pfet_01v8_lvt 5.32/0.35 | 0.30 to 1.45 | 5.80 kOhm | 5.70 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.70 kOhm |
+| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.511/0.15 | 0.40 to 0.50 | 5.80 kOhm | 5.78 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
+| int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 3.27/0.15 with pfet_01v8_lvt 6.53/0.35 | 1.30 to 1.40 | 1.22 kOhm | 1.19 kOhm | ss, 1.62 V, 125 C, 1.30 V | 4.26 kOhm |
+| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 1.89/0.15 with pfet_01v8_lvt 3.77/0.35 | 0.40 to 0.50 | 1.22 kOhm | 1.19 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.46 kOhm |
+| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 2.46/0.15 | 0.35 to 0.60 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.60 V | 3.39 kOhm |
+| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 0.919/0.15 with pfet_01v8_lvt 1.84/0.35 | 0.62 to 1.18 | 18.55 kOhm | 18.19 kOhm | ss, 1.62 V, -40 C, 0.84 V | 16.62 kOhm |
+| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.42/0.15 | 0.40 to 0.50 | 18.55 kOhm | 7.57 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
+| int2_common | phi2d | vcm | nfet_01v8_lvt 2.87/0.15 with pfet_01v8_lvt 5.74/0.35 | 0.85 to 0.95 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.22 kOhm |
+| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.55/0.15 | 0.40 to 0.50 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
 
-The virtual-ground switches also pass the first phi2 kick. Over the kicked range the reference devices reach:
+The virtual-ground switches also pass the first phi2 kick. Over the kicked range they reach, at the widths above:
 
-- int1_virtual_ground: -0.10 to 1.05 V, worst 112 MOhm at ss, 1.62 V, -40 C, 1.05 V.
-- int2_virtual_ground: 0.36 to 0.54 V, worst 2.83 kOhm at ss, 1.62 V, 125 C, 0.54 V.
+- int1_virtual_ground: -0.10 to 1.05 V, worst 26.6 MOhm at ss, 1.62 V, -40 C, 1.05 V.
+- int2_virtual_ground: 0.36 to 0.54 V, worst 5.89 kOhm at ss, 1.62 V, 125 C, 0.54 V.
 
-The settling limit holds over the settled range only; step three sizes these switches over the kick as well. A kicked range that starts below 0 V is swept from 0 V. Such a kick takes the summing node below vss, which the integrator's own testbench must show at the corner where it is worst (the second review's case 2).
+The limit holds over the settled range only. While the node is kicked the switch conducts through its lower terminal, so a static sweep over the kick overstates its resistance (design review of step two, finding S4); the integrator's settling testbench checks the kick at transistor level. A kicked range that starts below 0 V is swept from 0 V. Such a kick takes the summing node below vss, which that testbench must show at the corner where it is worst (the second review's case 2).
 
 ## Confirmation runs
 
@@ -106,20 +106,20 @@ Each specification is run in the loop with that block at its limit and every oth
 
 | Run | Setting | Peak SNDR (dB) | at (dBFS) | Bar (dB) | Met |
 |---|---|---|---|---|---|
-| planned | every block as planned | 84.10 | -3 | 80 | yes |
-| int1_dc_gain | DC gain 60.0 dB | 84.10 | -3 | 80 | yes |
-| int1_settling | gm 230.3 uS, slew 4.06 V/us, switches 3406 Ohm | 84.05 | -4 | 80 | yes |
-| int1_swing | clipped at 277 mV a side | 84.10 | -3 | 80 | yes |
-| int2_dc_gain | DC gain 38.6 dB | 83.73 | -4 | 80 | yes |
-| int2_settling | gm 101.2 uS, slew 3.86 V/us, switches 11863 Ohm | 83.94 | -3 | 80 | yes |
-| int2_swing | clipped at 219 mV a side | 84.10 | -3 | 80 | yes |
-| int1_ktc | kT/C of Cs = 1.48 pF at 125 C | 83.67 | -3 | 80 | yes |
-| int1_ota_noise | 10.76 uV in band | 84.06 | -3 | 80 | yes |
-| int2_noise | kT/C of Cs = 76 fF and OTA 47.4 uV | 84.02 | -3 | 80 | yes |
-| planned_edge_tone | every block as planned, tone 9004 Hz | 84.74 | -3 | 80 | yes |
-| jitter | 1.71 ns rms, tone 9004 Hz | 84.54 | -3 | 80 | yes |
-| comparator_offset | 50 mV | 84.27 | -3 | 80 | yes |
-| comparator_hysteresis | 5 mV | 83.11 | -3 | 80 | yes |
+| planned | every block as planned | 83.93 | -3 | 80 | yes |
+| int1_dc_gain | DC gain 60.0 dB | 83.93 | -3 | 80 | yes |
+| int1_settling | gm 322.5 uS, slew 5.69 V/us, switches 2433 Ohm | 83.81 | -4 | 80 | yes |
+| int1_swing | clipped at 278 mV a side | 83.93 | -3 | 80 | yes |
+| int2_dc_gain | DC gain 38.6 dB | 84.04 | -4 | 80 | yes |
+| int2_settling | gm 113.2 uS, slew 4.32 V/us, switches 10604 Ohm | 83.85 | -3 | 80 | yes |
+| int2_swing | clipped at 218 mV a side | 83.93 | -3 | 80 | yes |
+| int1_ktc | kT/C of Cs = 1.48 pF at 125 C | 84.00 | -4 | 80 | yes |
+| int1_ota_noise | 10.76 uV in band | 83.85 | -4 | 80 | yes |
+| int2_noise | kT/C of Cs = 76 fF and OTA 47.4 uV | 84.13 | -3 | 80 | yes |
+| planned_edge_tone | every block as planned, tone 9004 Hz | 84.43 | -2 | 80 | yes |
+| jitter | 1.71 ns rms, tone 9004 Hz | 84.19 | -2 | 80 | yes |
+| comparator_offset | 50 mV | 83.83 | -4 | 80 | yes |
+| comparator_hysteresis | 5 mV | 83.75 | -3 | 80 | yes |
 | noise_budget | ideal blocks, every noise source at its limit | 83.53 | -4 | 83 | yes |
 
 ## Planned figures against the limits
@@ -129,15 +129,17 @@ The target's [plan] holds the figures that step one's planned run uses.
 | Figure | Planned | Limit | Met |
 |---|---|---|---|
 | int1 DC gain | 60 dB | at least 60 dB | yes |
-| int1 gm | 283 uS | at least 230.3 uS | yes |
-| int1 slew rate a side | 18 V/us | at least 4.061 V/us | yes |
-| int1 swing a side | 0.3 V | at least 0.277 V | yes |
-| int1 integrating-path switches | 3000 Ohm | at most 3406 Ohm | yes |
+| int1 gm | 380 uS | at least 322.5 uS | yes |
+| int1 tail current | 52 uA | at least 43 uA | yes |
+| int1 slew rate a side | 6.876 V/us | at least 5.685 V/us | yes |
+| int1 swing a side | 0.3 V | at least 0.2775 V | yes |
+| int1 integrating-path switches | 2200 Ohm | at most 2433 Ohm | yes |
 | int2 DC gain | 60 dB | at least 38.57 dB | yes |
-| int2 gm | 140 uS | at least 101.2 uS | yes |
-| int2 slew rate a side | 9 V/us | at least 3.863 V/us | yes |
-| int2 swing a side | 0.3 V | at least 0.2191 V | yes |
-| int2 integrating-path switches | 4000 Ohm | at most 1.186e+04 Ohm | yes |
+| int2 gm | 140 uS | at least 113.2 uS | yes |
+| int2 tail current | 20 uA | at least 15.09 uA | yes |
+| int2 slew rate a side | 5.729 V/us | at least 4.322 V/us | yes |
+| int2 swing a side | 0.3 V | at least 0.2183 V | yes |
+| int2 integrating-path switches | 4000 Ohm | at most 1.06e+04 Ohm | yes |
 | int1 Cs | 1.6 pF | at least 1.484 pF | yes |
 | int2 Cs | 0.5 pF | at least 0.0763 pF | yes |
 | int1 OTA noise in band | 10 uV | at most 10.76 uV | yes |
