@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from roctane import target as targets
-from roctane.blocks import confirm, derive, ktc, record, specs
+from roctane.blocks import confirm, derive, ktc, record, specs, step
 from roctane.loop import plan
 from roctane.loop.topology import feedforward2
 from roctane.target import TargetError
@@ -147,3 +147,51 @@ def test_noise_models_take_the_least_capacitors(target, spec):
     assert first["noise_sampling_v2"] == pytest.approx(ktc.sampling_v2(spec.cs_min_f, 398.15))
     assert first["ota_noise"].in_band_rms(10.0, 1e4) == pytest.approx(spec.ota1_noise_v, rel=1e-2)
     assert second["noise_integrating_v2"] == pytest.approx(ktc.integrating_v2(spec.cs2_min_f, 398.15))
+
+
+# SWITCH WIDTHS
+
+def fake_sweeps(monkeypatch, ohms_at):
+    """Stand in for the ngspice sweep: each switch's worst point as ohms_at(name, factor)."""
+    calls = []
+
+    def sweep_at(spec, factors, points, folder, jobs):
+        calls.append(dict(factors))
+        found = {}
+        for row in spec.switches:
+            found[row.name] = ("ss", 1.62, -40.0, row.range_v[1], ohms_at(row.name, factors[row.name]))
+            if row.kicked_range_v is not None:
+                found[row.name + "@kicked"] = ("ss", 1.62, -40.0, row.kicked_range_v[1], math.inf)
+        return found
+    monkeypatch.setattr(step, "_sweep_at", sweep_at)
+    return calls
+
+
+def test_widths_converge_under_each_limit(monkeypatch, spec, target):
+    # Ron falls slower than 1/W, as in the kit
+    limits = {row.name: row.limit_ohm for row in spec.switches}
+    fake_sweeps(monkeypatch, lambda name, factor: 2.5 * limits[name] / factor ** 0.8)
+    results = step.switch_results(spec, target, "unused", 1)
+    for result in results:
+        assert result.met
+        assert derive.WIDTH_CLOSE * result.spec.limit_ohm <= result.worst[4] <= result.spec.limit_ohm
+        assert result.reference[4] == pytest.approx(2.5 * result.spec.limit_ohm)
+
+
+def test_widths_stop_at_the_kits_narrowest(monkeypatch, spec, target):
+    limits = {row.name: row.limit_ohm for row in spec.switches}
+    fake_sweeps(monkeypatch, lambda name, factor: 0.1 * limits[name] / factor)
+    for result in step.switch_results(spec, target, "unused", 1):
+        assert result.met
+        assert min(result.widths_um) == pytest.approx(derive.LEAST_WIDTH_UM)
+
+
+def test_a_switch_that_never_meets_its_limit_is_a_miss(monkeypatch, spec, target):
+    limits = {row.name: row.limit_ohm for row in spec.switches}
+    calls = fake_sweeps(monkeypatch, lambda name, factor: math.inf if name == "int1_input" else 0.97 * limits[name])
+    results = {result.spec.name: result for result in step.switch_results(spec, target, "unused", 1)}
+    assert not results["int1_input"].met
+    assert all(result.met for name, result in results.items() if name != "int1_input")
+    assert len(calls) == 1 + derive.WIDTH_ROUNDS
+    # an open switch is widened fourfold each round
+    assert calls[-1]["int1_input"] == pytest.approx(4 ** derive.WIDTH_ROUNDS / derive.WIDTH_CLOSE ** (derive.WIDTH_ROUNDS / 2))

@@ -96,8 +96,9 @@ def switch_results(spec, target, work, jobs):
                                           or factor <= derive.least_factor(row.kind) * (1 + 1e-9)):
                 continue
             done = False
-            factors[row.name] = max(factor * ohms / row.limit_ohm / derive.WIDTH_CLOSE ** 0.5,
-                                    derive.least_factor(row.kind))
+            # an open switch is widened fourfold, so the next round has a resistance to scale by
+            miss = ohms / row.limit_ohm if math.isfinite(ohms) else 4.0
+            factors[row.name] = max(factor * miss / derive.WIDTH_CLOSE ** 0.5, derive.least_factor(row.kind))
         if done:
             break
     results = []
