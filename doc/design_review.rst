@@ -301,5 +301,6 @@ The reviewer found sound: the noise budget arithmetic, the second integrator's r
 band integral, the jitter limit (confirmed in the loop at 9 kHz), the DC-gain rule (loop runs with either OTA
 at 38.6 dB moved the noise within the seed scatter), the summing-node range and the kick as an upper bound,
 the link of slew rate to gm for ``ota_fc`` (folding sinks equal to the tail), the switch list and kinds, and
-the clock figures. Not reviewed: the sign-off suites of the sweep and the kT/C check, the second integrator at
-transistor level, the CMFB switches, the comparator, mismatch and noise folding.
+the clock figures. The reviewer did not run the whole ``roctane blocks`` or the ngspice test files of the
+sweep, the kT/C check and the command, and did not check the second integrator at transistor level, the CMFB
+switches, the comparator, mismatch, noise folding, or how the comparator search moves between seed sets.
