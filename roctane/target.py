@@ -39,7 +39,7 @@ TARGET_KEYS = ("fs_hz", "osr", "bandwidth_hz", "peak_sndr_db", "supply_v", "temp
 FULL_SCALE_KEYS = ("vrefp_v", "vrefn_v")
 
 
-def _table(data, key, keys=None):
+def table(data, key, keys=None):
     value = data.get(key)
     if value is None:
         raise TargetError(f"{key} is missing")
@@ -101,7 +101,7 @@ def load(path):
     if not isinstance(name, str) or not name.strip():
         raise TargetError("name is missing")
 
-    target = _table(data, "target", TARGET_KEYS)
+    target = table(data, "target", TARGET_KEYS)
     where = "target"
     fs = number(target, "fs_hz", where, positive=True)
     osr = number(target, "osr", where, low=2, integer=True)
@@ -118,13 +118,13 @@ def load(path):
     if unknown:
         raise TargetError(f"target.corners names unknown corners: {', '.join(unknown)}")
 
-    full_scale = _table(data, "full_scale", FULL_SCALE_KEYS)
+    full_scale = table(data, "full_scale", FULL_SCALE_KEYS)
     vrefp = number(full_scale, "vrefp_v", "full_scale", low=0.0, high=supply[0])
     vrefn = number(full_scale, "vrefn_v", "full_scale", low=0.0, high=supply[0])
     if not vrefp > vrefn:
         raise TargetError(f"full_scale.vrefp_v = {vrefp} V must be above vrefn_v = {vrefn} V")
 
-    loop = _table(data, "loop")
+    loop = table(data, "loop")
     topology = loop.get("topology")
     if not isinstance(topology, str):
         raise TargetError("loop.topology is missing")

@@ -3,8 +3,8 @@ import math
 from dataclasses import dataclass
 
 from roctane.blocks import ktc
-from roctane.loop.models import checked, half_circuit_error, time_constants
-from roctane.target import TargetError, number
+from roctane.loop.models import checked, effective_load, half_circuit_error, time_constants
+from roctane.target import TargetError, number, table as target_table
 
 
 class SpecError(ValueError):
@@ -43,20 +43,8 @@ class CommonMode:
     output_v: float       # vcm
 
 
-def _table(data, key, keys):
-    table = data.get(key)
-    if table is None:
-        raise TargetError(f"{key} is missing")
-    if not isinstance(table, dict):
-        raise TargetError(f"{key} must be a table")
-    for inner in table:
-        if inner not in keys:
-            raise TargetError(f"{key}.{inner} is not a known field")
-    return table
-
-
 def budget_of(target):
-    table = _table(target.extra, "budget", BUDGET_KEYS)
+    table = target_table(target.extra, "budget", BUDGET_KEYS)
     where = "budget"
     shares = {key: number(table, key, where, low=0.0, high=1.0)
               for key in ("ktc_share", "ota1_share", "second_share", "jitter_share")}
@@ -84,9 +72,9 @@ def budget_of(target):
 
 
 def common_mode_of(target):
-    table = _table(target.extra, "common_mode", COMMON_MODE_KEYS)
+    table = target_table(target.extra, "common_mode", COMMON_MODE_KEYS)
     where = "common_mode"
-    low, high = target.supply_v[0] * 0.0, target.supply_v[0]
+    low, high = 0.0, target.supply_v[0]
     value = table.get("input_v")
     if not isinstance(value, list) or len(value) != 2:
         raise TargetError("common_mode.input_v must be a list of two numbers, [least, greatest]")
@@ -189,7 +177,7 @@ def settle(step_v, cs_f, ci_f, parasitic_f, load_f, phase_s, error, gm_over_id, 
     checked("Cp", "F", parasitic_f)
     checked("CL", "F", load_f)
     beta = ci_f / (ci_f + cs_f + parasitic_f)
-    load_effective = load_f + ci_f * (cs_f + parasitic_f) / (ci_f + cs_f + parasitic_f)
+    load_effective = effective_load(cs_f, ci_f, parasitic_f, load_f)
 
     def figures(gm):
         tau = load_effective / (beta * gm)

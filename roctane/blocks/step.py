@@ -135,9 +135,8 @@ def run(path, command, jobs=1, work="build/blocks", write=True):
     result = step_two(target, topology, settings, planned, corner_hz, sweeps, jobs, Path(work) / target.name)
     lines = summary(target, sweeps, result)
     if write:
-        from roctane import cli
         folder = Path(target.path).parent
-        (folder / "loop.toml").write_text(cli.record_text(command, target, topology, settings, sweeps))
+        (folder / "loop.toml").write_text(plan.record_text(command, target, topology, settings, sweeps))
         args = (command, target, result.spec, result.runs, result.switches, result.checks, result.offset_v,
                 result.hysteresis_v)
         (folder / "blocks.toml").write_text(record.blocks_toml(*args))

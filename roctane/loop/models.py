@@ -199,6 +199,11 @@ def half_circuit_error(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, ed
     return error
 
 
+def effective_load(cs_f, ci_f, parasitic_f, load_f):
+    """What the OTA drives in the integrating phase: the load besides Ci plus Ci in series with Cs and Cp."""
+    return load_f + ci_f * (cs_f + parasitic_f) / (ci_f + cs_f + parasitic_f)
+
+
 STEP_GRID_V = np.concatenate(([0.0], np.geomspace(1e-4, 4.0, 64)))   # output steps a side
 
 
@@ -215,7 +220,7 @@ def settling_table(integrator, cs_f, half_period_s):
         return STEP_GRID_V, np.minimum(STEP_GRID_V, slew * half_period_s), False
     ci, cp = integrator.ci_f, integrator.parasitic_f
     cs_f = checked("cs", "F", cs_f, positive=True)
-    load_effective = s.load_f + ci * (cs_f + cp) / (ci + cs_f + cp)
+    load_effective = effective_load(cs_f, ci, cp, s.load_f)
     current = slew * load_effective
     linear = math.isinf(current)
     steps = STEP_GRID_V[-1:] if linear else STEP_GRID_V
