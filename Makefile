@@ -12,9 +12,19 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TB_NETLISTS := $(BENCHES:%=build/tb/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds test pytest signoff gain-check loop blocks loop-speed loop-study clean check-env
+INSTALLED := build/.installed
 
-all: netlists gds
+.PHONY: all install netlists gds test pytest signoff gain-check extracted-check loop blocks loop-speed loop-study clean check-env
+
+all: install netlists gds
+
+# the Python packages that the project imports (pyproject.toml), once until it changes
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+	@touch $@
 
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -37,25 +47,30 @@ build/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sch xschem/*.sym) | check-
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py layout/primitives/*.py)
+build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py layout/primitives/*.py) | $(INSTALLED)
 	@mkdir -p $(@D)
-	$(PYTHON) $< build/netlist/$*.spice $@
+	$(PYTHON) -m layout.cells.$* build/netlist/$*.spice $@
 
-gain-check: build/tb/ota_dc.spice
+gain-check: build/tb/ota_dc.spice $(INSTALLED)
 	$(PYTHON) -m roctane.bench.ota_gain $<
 
+# ota_dc on the schematic and on the extracted cell at tt, 27 C, 1.8 V
+extracted-check: build/tb/ota_dc.spice $(NETLISTS) $(GDS) $(INSTALLED)
+	signoff extract signoff/sdm2.toml ota_fc
+	$(PYTHON) -m roctane.bench.extracted build/tb/ota_dc.spice build/extracted/ota_fc.spice
+
 # behavioural loop of the proving block: design record, speed, studies of doc/loop_study.md
-loop:
+loop: $(INSTALLED)
 	$(PYTHON) -m roctane.cli loop design/sdm2/target.toml
 
 # step two: block specifications, with step one again; design/sdm2/blocks.toml and report.md
-blocks: check-env
+blocks: check-env $(INSTALLED)
 	$(PYTHON) -m roctane.cli blocks design/sdm2/target.toml --jobs $$(nproc)
 
-loop-speed:
+loop-speed: $(INSTALLED)
 	$(PYTHON) -m roctane.loop.speed
 
-loop-study:
+loop-study: $(INSTALLED)
 	@mkdir -p build/loop
 	for study in swings sensitivity capacitors seeds; do \
 		$(PYTHON) -m roctane.loop.study $$study --jobs $$(nproc) > build/loop/$$study.md || exit 1; \

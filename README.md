@@ -12,17 +12,21 @@ proving block in `design/sdm2/`). What is not built yet is listed in `signoff/pe
 
 ## Set-up on a fresh machine
 
-    make          # the main job on the embedded default target: netlists and GDS of every cell, into build/
+    make          # installs the Python packages, then the main job on the default target sdm2: netlists and GDS
+                  # of every cell, into build/
     make test     # every test, then `signoff run signoff/sdm2.toml`
 
-`.ci/run` installs the Python packages (`pip install -e ".[test]"`) and calls `make test`. `PDK_ROOT` must point
-at the open_pdks install that holds `sky130A`.
+The first command runs `pip install -e ".[test]"` into the `python3` on PATH once (numpy, scipy, the klayout
+module and pytest, from `pyproject.toml`) and leaves the stamp `build/.installed`, so it installs again only
+when `pyproject.toml` changes or after `make clean`. The EDA tools of the table below are not installed by it.
+`.ci/run` runs both commands and prints `signoff/pending`. `PDK_ROOT` must point at the open_pdks install that
+holds `sky130A`.
 
 ## Tools
 
 | Tool | Version | Use |
 |---|---|---|
-| ngspice | 45 | every simulation, with the kit's `libs.tech/combined` models |
+| ngspice | 45 | every simulation, with the kit's `libs.tech/combined` models and its ngspice set-up (`spinit`) |
 | xschem | 3.4 | schematics, symbols and testbenches, netlisted in batch by make |
 | KLayout | 0.30, Python module klayout.db | layout generators in `layout/` |
 | Magic | 8.3 | extraction, run by the sign-off command |
@@ -43,7 +47,7 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 | `roctane/` | the Python package: behavioural loop (`loop/`), block specifications (`blocks/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
 | `design/` | design records, one folder a target; `design/sdm2/` holds the proving block's target and the generated `loop.toml`, `blocks.toml` and `report.md` |
 | `xschem/` | cell schematics and symbols, testbenches under `xschem/tb/`, the project's `xschemrc` |
-| `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one script a cell), `netlist.py` (size reader) |
+| `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one module a cell, run as `python3 -m layout.cells.CELL NETLIST GDS`), `netlist.py` (size reader) |
 | `signoff/` | `sdm2.toml`, the locked `sdm2.limits.toml`, `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest suites; `cases/` holds inputs we wrote, `fixtures/` files from elsewhere, `faults/` planted faults |
@@ -53,9 +57,11 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 
 | Target | Does |
 |---|---|
+| `make install` | the Python packages alone (the stamp `build/.installed`) |
 | `make netlists` | xschem netlists of the cells (LVS form) and of the testbenches |
 | `make gds` | `build/gds/CELL.gds` from `layout/cells/CELL.py`, sizes read from the cell's netlist |
 | `make gain-check` | `ota_fc` DC gain three ways at tt, 27 C, 1.8 V: ac, slow transient, operating-point formula |
+| `make extracted-check` | `ota_dc` on the schematic and on the extracted cell (`signoff extract`) at tt, 27 C, 1.8 V, failing where the DC figures differ (doc/ota_fc.md) |
 | `make signoff` | `signoff run signoff/sdm2.toml` alone |
 | `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR and swings, written to `design/sdm2/loop.toml` |
 | `make blocks` | `roctane blocks design/sdm2/target.toml`: steps one and two, written to `design/sdm2/loop.toml`, `blocks.toml` and `report.md` (about 2 minutes on 6 cores) |
