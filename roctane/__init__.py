@@ -1,4 +1,3 @@
-"""Sizing tool for switched-capacitor delta-sigma modulators on SKY130."""
 import os
 
 # one thread a run: parallel work runs as separate processes, and BLAS threads only spin on our small arrays

@@ -1,4 +1,3 @@
-"""The roctane command."""
 import argparse
 import sys
 from pathlib import Path

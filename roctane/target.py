@@ -1,4 +1,3 @@
-"""A modulator target: the TOML file that every step of the tool starts from."""
 import math
 import tomllib
 from dataclasses import dataclass

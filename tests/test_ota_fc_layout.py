@@ -10,13 +10,11 @@ import klayout.db as db
 import pytest
 
 from layout import tech
+from layout.cells import ota_fc
 from layout.netlist import NetlistError, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "cells" / "ota_fc.py"
-sys.path.insert(0, str(SCRIPT.parent))
-
-import ota_fc  # noqa: E402
+GENERATOR = [sys.executable, "-m", "layout.cells.ota_fc"]
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +40,7 @@ def netlist(tmp_path_factory):
 @pytest.fixture(scope="module")
 def gds(netlist, tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / "ota_fc.gds"
-    run = subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([*GENERATOR, str(netlist), str(path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(path))
@@ -148,7 +146,7 @@ def test_script_reports_missing_instance(netlist, tmp_path):
     lines = [line for line in netlist.read_text().splitlines() if not line.startswith("XMB5 ")]
     short = tmp_path / "ota_fc.spice"
     short.write_text("\n".join(lines) + "\n")
-    run = subprocess.run([sys.executable, str(SCRIPT), str(short), str(tmp_path / "ota_fc.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([*GENERATOR, str(short), str(tmp_path / "ota_fc.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 1
     assert "instance XMB5 is missing" in run.stderr
     assert not (tmp_path / "ota_fc.gds").exists()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from roctane.bench.ota_gain import TOLERANCE_DB, crosscheck, formula_gain_db, prepare, spread_db
+from roctane.bench.ota_gain import TOLERANCE_DB, crosscheck, formula_gain_db, main, prepare, spread_db
 from roctane.spice import SpiceError
 
 DECK = Path(__file__).resolve().parents[1] / "build/tb/ota_dc.spice"
@@ -60,3 +60,8 @@ def test_three_ways_agree_within_one_db(tmp_path):
     result = crosscheck(DECK, "tt", 27, 1.8, folder=tmp_path)
     assert result["ac_db"] > 60
     assert spread_db(result) <= TOLERANCE_DB
+
+
+def test_command_with_a_missing_deck_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "none.spice"), "--process", "ss", "--temp", "-40", "--vdd", "1.62"]) == 1
+    assert "not found" in capsys.readouterr().err

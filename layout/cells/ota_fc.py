@@ -1,14 +1,11 @@
-#!/usr/bin/env python3
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from layout import tech  # noqa: E402
-from layout.netlist import NetlistError, device, read_sizes  # noqa: E402
-from layout.primitives import (  # noqa: E402
+from layout import tech
+from layout.netlist import NetlistError, device, read_sizes
+from layout.primitives import (
     current_mirror,
     diff_pair,
     label,
@@ -18,8 +15,8 @@ from layout.primitives import (  # noqa: E402
     ring_around,
     wire,
 )
-from layout.primitives.component import Drawing, to_nm  # noqa: E402
-from layout.primitives.guard_ring import RING_GAP, RING_WIDTH  # noqa: E402
+from layout.primitives.component import Drawing, to_nm
+from layout.primitives.guard_ring import RING_GAP, RING_WIDTH
 
 CELL = "ota_fc"
 DEVICE_PROPERTY = 1  # GDS attribute with the schematic names of a placed cell's gates
@@ -606,13 +603,14 @@ def finish(ota):
 
 
 def main(argv):
+    program = "python -m layout.cells.ota_fc"
     if len(argv) != 3:
-        print(f"usage: {argv[0]} NETLIST GDS", file=sys.stderr)
+        print(f"usage: {program} NETLIST GDS", file=sys.stderr)
         return 2
     try:
         ota = build(read_sizes(argv[1], CELL))
     except (NetlistError, ValueError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
     ota.layout.write(argv[2])

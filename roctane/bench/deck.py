@@ -1,4 +1,3 @@
-"""Run a netlisted testbench at one corner point outside sign-off and print its figures."""
 import argparse
 import re
 import sys
@@ -71,12 +70,17 @@ def run(deck_path, process, temp, vdd, overrides, folder=None, netlist=None):
         return figures(run_deck(text, folder or scratch))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
+def corner_arguments(parser):
     parser.add_argument("--process", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=1.8)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Run a netlisted testbench at one corner point outside sign-off and print its figures.")
+    parser.add_argument("deck")
+    corner_arguments(parser)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
     parser.add_argument("--netlist", help="cells to use in place of the deck's own, e.g. build/extracted/ota_fc.spice")
     args = parser.parse_args(argv)

@@ -1,4 +1,3 @@
-"""Second and third opinions on the DC gain that ota_dc prints."""
 import argparse
 import math
 import re
@@ -6,6 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from roctane.bench.deck import corner_arguments
 from roctane.spice import SpiceError, at_corner, figures, run_deck
 
 TOLERANCE_DB = 1.0
@@ -102,11 +102,10 @@ def spread_db(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="The DC gain of ota_dc three ways: ac, a slow transient and the operating-point formula.")
     parser.add_argument("deck", help="netlisted ota_dc testbench")
-    parser.add_argument("--process", default="tt")
-    parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--vdd", type=float, default=1.8)
+    corner_arguments(parser)
     args = parser.parse_args(argv)
     try:
         result = crosscheck(args.deck, args.process, args.temp, args.vdd)

@@ -1,1 +1,0 @@
-"""Step two: block specifications of a modulator target."""

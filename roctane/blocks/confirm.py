@@ -1,4 +1,3 @@
-"""Loop runs of step two: each block at its limit with every other at its planned value."""
 import dataclasses
 import math
 from concurrent.futures import ProcessPoolExecutor

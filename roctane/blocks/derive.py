@@ -1,4 +1,3 @@
-"""Step two of a target: every block specification with the figures it came from."""
 import math
 from dataclasses import dataclass
 

@@ -1,4 +1,3 @@
-"""The kT/C noise of a switched-capacitor branch, kept as a sampling-phase and an integrating-phase term."""
 import math
 
 from roctane.loop.models import BOLTZMANN, checked

@@ -1,4 +1,3 @@
-"""The kT/C terms of roctane.blocks.ktc against ngspice .noise of a sampled branch and its integrator."""
 import argparse
 import math
 import re

@@ -1,4 +1,3 @@
-"""The design record of step two: blocks.toml and report.md."""
 import math
 import re
 from dataclasses import dataclass

@@ -1,4 +1,3 @@
-"""Block specifications of a target from its budgets and the figures of step one, each with its inputs."""
 import math
 from dataclasses import dataclass
 

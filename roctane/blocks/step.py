@@ -1,4 +1,3 @@
-"""Steps one and two of a target in one run, writing loop.toml, blocks.toml and report.md beside it."""
 import math
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Switch on-resistance swept over the node voltage range at every corner point of a target."""
 import argparse
 import math
 import numbers

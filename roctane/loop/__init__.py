@@ -1,1 +1,0 @@
-"""Behavioural loop of switched-capacitor delta-sigma modulators."""

@@ -1,4 +1,3 @@
-"""Linear loop algebra: NTF and STF of a topology, the feedforward paper's D(z), ideal SNR and interpolative gains."""
 import argparse
 import math
 from dataclasses import dataclass

@@ -1,4 +1,3 @@
-"""Circuit models of the behavioural loop: integrator, quantizer, noise and clock, each error its own parameter."""
 import math
 from dataclasses import MISSING, dataclass, field, fields
 

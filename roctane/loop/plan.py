@@ -1,4 +1,3 @@
-"""The loop of a target: its topology, its run settings and the circuit models of its planned blocks."""
 from dataclasses import dataclass
 
 from roctane.blocks import ktc

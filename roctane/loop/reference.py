@@ -1,4 +1,3 @@
-"""The ideal SNR of an oversampled quantizer, plain and noise-shaped, recomputed from our own loop."""
 import argparse
 import math
 import sys

@@ -1,4 +1,3 @@
-"""Sample-by-sample loop of a topology with its circuit models, vectorised over input levels and seeds."""
 import math
 from dataclasses import dataclass
 

@@ -1,4 +1,3 @@
-"""Samples per second per core of the proving loop, ideal and with every planned error on."""
 import argparse
 import sys
 import time

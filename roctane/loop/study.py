@@ -1,4 +1,3 @@
-"""Loop studies of the proving block for doc/loop_study.md: swings, one error at a time, capacitors, seeds."""
 import argparse
 import dataclasses
 import math

@@ -1,4 +1,3 @@
-"""Loop topologies as capacitor branches into integrators, with their linear state-space form."""
 import math
 import re
 from dataclasses import dataclass, replace
