@@ -55,3 +55,40 @@ def test_at_corner_puts_the_header_after_the_title():
     assert lines[1].startswith(".lib ") and lines[1].endswith(" ss")
     assert lines[2:4] == [".temp -40", ".param vdd=1.62"]
     assert sum(line.startswith(".lib") for line in lines) == 1
+
+
+def test_run_deck_uses_the_kit_set_up(tmp_path):
+    run_deck("* divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path)
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_run_deck_without_the_kit_set_up(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    (kit / "sky130A/libs.tech/combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(SpiceError, match="spinit"):
+        run_deck("* empty\n.end\n", tmp_path / "run")
+
+
+FINGERS = """* nfet_01v8 8/8 of two fingers against two of 4/8
+.lib {library} tt
+vd d 0 0.9
+vg g 0 0.8
+xtwo d2 g 0 0 sky130_fd_pr__nfet_01v8 L=8 W=8 nf=2
+xone d1 g 0 0 sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1
+vtwo d d2 0
+vone d d1 0
+.control
+op
+let finger_ratio = i(vtwo)/(2*i(vone))
+print finger_ratio
+.endc
+.end
+"""
+
+
+def test_fingers_binned_by_finger_width(tmp_path):
+    # without the kit's set-up this ratio reads 1.0446, because the 8 um total falls in a wider bin than 4 um
+    deck = FINGERS.format(library=corner_header("tt", 27, 1.8).split()[1])
+    assert figures(run_deck(deck, tmp_path))["finger_ratio"] == [pytest.approx(1.0, abs=1e-3)]

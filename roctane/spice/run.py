@@ -12,14 +12,18 @@ class SpiceError(RuntimeError):
     pass
 
 
-def model_library():
+def kit_file(relative):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set; the kit's models cannot be found")
-    library = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise SpiceError(f"model library not found: {library}")
-    return library
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech/combined" / relative
+    if not path.is_file():
+        raise SpiceError(f"kit file not found: {path}")
+    return path
+
+
+def model_library():
+    return kit_file("sky130.lib.spice")
 
 
 def corner_header(process, temp, vdd):
@@ -45,6 +49,9 @@ def run_deck(deck, folder, timeout=600):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # the kit's ngspice set-up (ngbehavior=hsa) picks the model bin of a device of nf fingers by its finger
+    # width; without it ngspice bins by the total width, and an nfet_01v8 8/8 of two fingers reads 4.5 % high
+    (folder / ".spiceinit").write_text(kit_file("spinit").read_text())
     path = folder / "run.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")

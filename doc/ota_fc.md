@@ -43,26 +43,32 @@ The gain is positive from `inp - inn` to `outp - outn`.
 ## Hand calculation
 
 The numbers below are at tt, 27 C, 1.8 V on the schematic, with the operating point (gm and gds of one half)
-of the run that `make gain-check` makes.
+of the run that `make gain-check` makes. Every run of ours loads the kit's ngspice set-up (see "Schematic
+against the extracted cell" below).
 
-Current. The core draws 40 uA (tail) plus 2 x 20 uA (top sources), the bias five branches of 5 uA (`ibias`,
-`vbp`, `vbnc`, `vbpc`, `vcmref`). That is 105 uA; `ota_dc` prints `ota_idd_ua` = 105.4 at this point.
+Current. The folding sinks carry 42.3 uA each, not the 40 uA of the 8:1 ratio. Their reference `MB1` is drawn
+with 4 um fingers and the sinks with 16 um fingers, and the kit models the two finger widths from different
+bins, the narrower about 5 % weaker at this bias. The top sources give 19.6 uA each, so the tail carries
+84.6 - 39.2 = 45.4 uA (19.9 uA from `MTAIL` and 25.6 uA from the CMFB device). With the five bias branches of
+5 uA (`ibias`, `vbp`, `vbnc`, `vbpc`, `vcmref`) that is 109.6 uA, and `ota_dc` prints `ota_idd_ua` = 109.5.
+The larger CMFB current is also why `cmfb_err_mv` reads -6.1 mV. Step three sizes the OTA again from tables
+taken at the finger widths that the layout draws.
 
-DC gain. The input device has gm = 283 uS (gm/ID = 14 at 20 uA). The fold node sees the sink and the input
-device, 1/(2.83 uS + 4.44 uS) = 138 kOhm. The NMOS cascode (gm + gmb = 472 uS, gds = 2.36 uS) raises it to
-(1 + 200) x 138 k + 0.42 M = 28.1 MOhm. The PMOS side is (1 + 163) x 318 k + 0.41 M = 52.5 MOhm. In parallel
-that is 18.3 MOhm, and the gain is 283 uS x 18.3 MOhm = 5200, or 74.3 dB.
+DC gain. The input device has gm = 305 uS (gm/ID = 13.4 at 22.7 uA). The fold node sees the sink and the input
+device, 1/(3.07 uS + 4.73 uS) = 128 kOhm. The NMOS cascode (gm + gmb = 472 uS, gds = 2.36 uS) raises it to
+(1 + 201) x 128 k + 0.42 M = 26.2 MOhm. The PMOS side is (1 + 164) x 318 k + 0.41 M = 52.5 MOhm. In parallel
+that is 17.5 MOhm, and the gain is 305 uS x 17.5 MOhm = 5330, or 74.5 dB.
 
 Closed-loop time constant. In the integrating phase the first integrator has Ci = 4 pF and Cs = 1 pF, and the
 summing node carries about 0.5 pF (input pair gate and switches). The feedback factor is
 4 / (4 + 1 + 0.5) = 0.73. The load is the series Ci with Cs + Cp (1.1 pF), the next stage's sampling capacitor
 and the CMFB capacitors, about 2.2 pF with the OTA's own drain capacitance. A 20 ns time constant needs
-gm = 2.2 pF / (0.73 x 20 ns) = 151 uS, a GBW of 10.9 MHz into 2.2 pF. The input device gives 283 uS, so
-tau = 10.6 ns. `ota_dc` loads each output with 2 pF and prints a unity-gain frequency of 20.6 MHz, which is
-283 uS over 2.19 pF.
+gm = 2.2 pF / (0.73 x 20 ns) = 151 uS, a GBW of 10.9 MHz into 2.2 pF. The input device gives 305 uS, so
+tau = 9.9 ns. `ota_dc` loads each output with 2 pF and prints a unity-gain frequency of 22.1 MHz, which is
+305 uS over 2.19 pF.
 
-Slew rate. The tail current into the load, 40 uA / 2.2 pF = 18 V/us. The largest single step of the first
-integrator with k1 = 0.25 is 0.45 V differential, 0.225 V a side, which slews in 12.5 ns. Slewing plus
+Slew rate. The tail current into the load, 45 uA / 2.2 pF = 20 V/us. The largest single step of the first
+integrator with k1 = 0.25 is 0.45 V differential, 0.225 V a side, which slews in 11 ns. Slewing plus
 6.9 time constants (0.1 %) is under 90 ns of the 180 ns phase.
 
 Swing. At 1.62 V and an output of 1.2 V the two PMOS devices share 0.42 V, and at 0.6 V the two NMOS devices
@@ -73,7 +79,7 @@ of gain there.
 Noise. Flicker noise of the folding sinks dominates. Referred to the input, a sink contributes
 (gm_sink / gm_in)^2 times its own gate noise, which for a fixed W/L and current falls as 1/L^2, so the sinks
 have L = 8 um; the top sources follow the same rule at L = 4 um. `ota_dc` prints the in-band (10 Hz to 10 kHz)
-input noise from `.noise` as `noise_uv`: 8.6 uV at tt, 125 C, 1.62 V on the schematic
+input noise from `.noise` as `noise_uv`: 8.4 uV at tt, 125 C, 1.62 V on the schematic
 (`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process tt --temp 125 --vdd 1.62`), against the 12 uV
 that the noise budget gives the first OTA.
 
@@ -85,9 +91,43 @@ operating-point gm and gds. The test `tests/test_ota_gain.py` holds all three wi
 
 | Method | Gain |
 |---|---|
-| ac at 10 Hz | 74.14 dB |
-| slow transient | 74.12 dB |
-| operating-point formula | 74.28 dB |
+| ac at 10 Hz | 74.38 dB |
+| slow transient | 74.37 dB |
+| operating-point formula | 74.53 dB |
+
+## Schematic against the extracted cell
+
+At DC the extracted cell and its schematic must give the same figures, because wiring capacitance cannot move
+a current. Before the kit's ngspice set-up was loaded, they did not:
+
+| Figure at tt, 27 C, 1.8 V | Schematic without the kit's set-up | Schematic | Extracted |
+|---|---|---|---|
+| `ota_idd_ua` | 105.4 | 109.52 | 109.52 |
+| `cmfb_err_mv` | +12.65 | -6.14 | -6.28 |
+| `ugf_mhz` | 20.57 | 22.12 | 21.89 |
+| `gain_db` | 74.14 | 74.38 | 74.38 |
+
+The cause is how ngspice picks the model bin of a device of several fingers. The schematic draws, for
+example, `MB1` as one nfet_01v8 of W = 8 um in two fingers, and Magic extracts it as two devices of 4 um. The
+kit's models are binned by width, and its ngspice set-up (`libs.tech/combined/spinit`, `set ngbehavior=hsa`)
+tells ngspice to bin by the finger width. Without it ngspice bins by the total width. Every device whose total
+and finger widths fall in different bins then changes: the bias mirrors of the sinks (`MB1`, `MB2`, `MB6`,
+`MB8`, 4 um fingers) and the CMFB device `MTC` (6 um fingers). These runs showed it:
+
+- `ota_dc` on the schematic with every device of nf fingers written as nf separate single-finger devices gave
+  109.5 uA and -6.11 mV, the extracted figures.
+- Dropping the diffusion areas and perimeters from either netlist moved `cmfb_err_mv` by 0.23 mV at most and
+  left `ota_idd_ua` unchanged.
+- One nfet_01v8 8/8 of two fingers against two of 4/8 at the same bias gives a current ratio of 1.0446
+  without the set-up and 1.0000 with it (`test_fingers_binned_by_finger_width` in `tests/test_spice_run.py`).
+
+`roctane.spice.run_deck` now writes the kit's set-up into each run folder as `.spiceinit`, so that every
+simulation of ours bins as the kit intends. The sign-off runs simulate the extracted cell, whose devices have
+one finger each, so their figures did not move. What is left between the two netlists at DC is the diffusion
+geometry (xschem's formula against the drawn areas and perimeters). `make extracted-check` extracts the cell
+with `signoff extract` and runs `ota_dc` on both netlists (`python3 -m roctane.bench.extracted`). It fails
+where `ota_idd_ua` differs by more than 0.2 % or `cmfb_err_mv` by more than 0.5 mV, and
+`tests/test_ota_fc_extracted.py` runs the same comparison on the cell that `make` builds.
 
 ## Figures after extraction
 

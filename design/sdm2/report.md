@@ -83,15 +83,15 @@ Each switch is swept over its node range at every corner point of the target (tt
 
 | Switch | Phase | Node | Devices | Range (V) | Limit | Worst | at | At the reference size |
 |---|---|---|---|---|---|---|---|---|
-| int1_input | phi1d | inp, inn | nfet_01v8_lvt 2.66/0.15 with pfet_01v8_lvt 5.32/0.35 | 0.30 to 1.45 | 5.80 kOhm | 5.70 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.70 kOhm |
-| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.511/0.15 | 0.40 to 0.50 | 5.80 kOhm | 5.78 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
+| int1_input | phi1d | inp, inn | nfet_01v8_lvt 2.66/0.15 with pfet_01v8_lvt 5.32/0.35 | 0.30 to 1.45 | 5.80 kOhm | 5.70 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.80 kOhm |
+| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.512/0.15 | 0.40 to 0.50 | 5.80 kOhm | 5.78 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
 | int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 3.27/0.15 with pfet_01v8_lvt 6.53/0.35 | 1.30 to 1.40 | 1.22 kOhm | 1.19 kOhm | ss, 1.62 V, 125 C, 1.30 V | 4.26 kOhm |
-| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 1.89/0.15 with pfet_01v8_lvt 3.77/0.35 | 0.40 to 0.50 | 1.22 kOhm | 1.19 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.46 kOhm |
-| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 2.46/0.15 | 0.35 to 0.60 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.60 V | 3.39 kOhm |
-| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 0.919/0.15 with pfet_01v8_lvt 1.84/0.35 | 0.62 to 1.18 | 18.55 kOhm | 18.19 kOhm | ss, 1.62 V, -40 C, 0.84 V | 16.62 kOhm |
-| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.42/0.15 | 0.40 to 0.50 | 18.55 kOhm | 7.57 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
-| int2_common | phi2d | vcm | nfet_01v8_lvt 2.87/0.15 with pfet_01v8_lvt 5.74/0.35 | 0.85 to 0.95 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.22 kOhm |
-| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.55/0.15 | 0.40 to 0.50 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.53 kOhm |
+| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 1.88/0.15 with pfet_01v8_lvt 3.77/0.35 | 0.40 to 0.50 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.46 kOhm |
+| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 2.46/0.15 | 0.35 to 0.60 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.60 V | 3.41 kOhm |
+| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 0.923/0.15 with pfet_01v8_lvt 1.85/0.35 | 0.62 to 1.18 | 18.55 kOhm | 18.11 kOhm | ss, 1.62 V, -40 C, 0.84 V | 16.69 kOhm |
+| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.42/0.15 | 0.40 to 0.50 | 18.55 kOhm | 7.57 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
+| int2_common | phi2d | vcm | nfet_01v8_lvt 2.87/0.15 with pfet_01v8_lvt 5.74/0.35 | 0.85 to 0.95 | 5.30 kOhm | 5.26 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.27 kOhm |
+| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.55/0.15 | 0.40 to 0.50 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
 
 The virtual-ground switches also pass the first phi2 kick. Over the kicked range they reach, at the widths above:
 
