@@ -304,3 +304,54 @@ the link of slew rate to gm for ``ota_fc`` (folding sinks equal to the tail), th
 the clock figures. The reviewer did not run the whole ``roctane blocks`` or the ngspice test files of the
 sweep, the kT/C check and the command, and did not check the second integrator at transistor level, the CMFB
 switches, the comparator, mismatch, noise folding, or how the comparator search moves between seed sets.
+
+Trial of the first OTA from a clean clone
+-----------------------------------------
+
+The first OTA was tried from a clean clone with an empty HOME: ``.ci/run`` on 8 cores and on 2, and
+``signoff run`` with another seed (``--seed 7319``, ``dc_gain_mc`` worst 72.48 dB, still met). The four
+findings below were mended in one change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - U1
+     - The README's ``make`` and ``make test`` left the Python packages uninstalled, so a fresh machine
+       stopped at the first import of scipy. Only ``.ci/run`` installed them.
+     - moderate
+     - ``make`` installs ``.[test]`` once (the stamp ``build/.installed``); ``.ci/run`` runs ``make`` and
+       ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME (in place).
+   * - U2
+     - At tt, 27 C, 1.8 V the extracted ``ota_fc`` drew 109.5 uA against 105.4 uA on the schematic, and
+       ``cmfb_err_mv`` read -6.25 against +12.65. ngspice binned each device of nf fingers by its total
+       width, while the kit's ngspice set-up bins by the finger width and the extracted cell has one device
+       a finger.
+     - serious
+     - Every run of ours loads the kit's set-up (``libs.tech/combined/spinit``). The schematic now gives
+       109.52 uA and -6.14 mV, the extracted cell 109.52 uA and -6.28 mV. The sinks carry 42.3 uA, not
+       40 uA, because their mirror joins 4 um and 16 um fingers of different bins; step three sizes from
+       tables at the drawn finger widths.
+     - ``test_schematic_and_extracted_agree_at_dc`` (0.2 % and 0.5 mV) and
+       ``test_fingers_binned_by_finger_width`` (in place). Runs in doc/ota_fc.md.
+   * - U3
+     - ``xschem/ota_fc.sch`` and ``xschem/tb/ota_dc.sch`` had no wires, so the folded cascode could not be
+       read from the drawing.
+     - minor
+     - Both redrawn with wires in their customary groups, with labels only on ports and on nets between
+       groups.
+     - ``test_drawing_is_the_reference_circuit`` against the netlists written before the redraw, and
+       signoff drc, lvs and pex (in place).
+   * - U4
+     - Module docstrings served as file headers, and the layout script and its test put the repository on
+       ``sys.path`` by hand.
+     - minor
+     - Headers dropped, argparse descriptions in the parser calls, ``layout`` a package whose cells run as
+       ``python3 -m layout.cells.ota_fc``.
+     - ``make gds`` and ``tests/test_ota_fc_layout.py`` (in place).

@@ -4,8 +4,229 @@ K {}
 V {}
 S {}
 E {}
-T {BIAS} -40 -90 0 0 0.6 0.6 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1
+N 80 560 80 590 {}
+N 80 590 80 660 {}
+N 320 560 320 590 {}
+N 320 590 320 660 {}
+N 560 560 560 590 {}
+N 560 590 560 660 {}
+N 800 560 800 590 {}
+N 800 590 800 660 {}
+N 1040 560 1040 590 {}
+N 1040 590 1040 660 {}
+N 320 100 320 70 {}
+N 320 70 320 0 {}
+N 560 100 560 70 {}
+N 560 70 560 0 {}
+N 800 100 800 70 {}
+N 800 70 800 0 {}
+N 1040 100 1040 70 {}
+N 1040 70 1040 0 {}
+N 120 560 140 560 {}
+N 140 560 280 560 {}
+N 140 560 140 480 {}
+N 140 480 80 480 {}
+N 80 530 80 480 {}
+N 80 480 80 260 {}
+N 80 260 40 260 {}
+N 280 100 260 100 {}
+N 260 100 260 170 {}
+N 260 170 320 170 {}
+N 320 130 320 170 {}
+N 320 170 320 200 {}
+N 320 200 320 300 {}
+N 320 300 320 530 {}
+N 320 200 500 200 {}
+N 500 200 500 100 {}
+N 500 100 520 100 {}
+N 320 300 360 300 {}
+N 520 560 500 560 {}
+N 500 560 500 480 {}
+N 500 480 560 480 {}
+N 560 130 560 300 {}
+N 560 300 560 480 {}
+N 560 480 560 530 {}
+N 560 300 600 300 {}
+N 760 100 740 100 {}
+N 740 100 740 170 {}
+N 740 170 800 170 {}
+N 800 130 800 170 {}
+N 800 170 800 300 {}
+N 800 300 800 530 {}
+N 800 300 840 300 {}
+N 1000 100 980 100 {}
+N 980 100 980 170 {}
+N 980 170 1040 170 {}
+N 1040 130 1040 170 {}
+N 1040 170 1040 300 {}
+N 1040 300 1040 530 {}
+N 1040 300 1080 300 {}
+N 1420 100 1420 70 {}
+N 1420 70 1420 0 {}
+N 1420 560 1420 590 {}
+N 1420 590 1420 660 {}
+N 1420 130 1420 190 {}
+N 1420 250 1420 300 {}
+N 1420 300 1420 350 {}
+N 1420 410 1420 470 {}
+N 1420 470 1420 530 {}
+N 1420 220 1300 220 {}
+N 1420 380 1300 380 {}
+N 1420 300 1360 300 {}
+N 2220 100 2220 70 {}
+N 2220 70 2220 0 {}
+N 2220 560 2220 590 {}
+N 2220 590 2220 660 {}
+N 2220 130 2220 190 {}
+N 2220 250 2220 300 {}
+N 2220 300 2220 350 {}
+N 2220 410 2220 470 {}
+N 2220 470 2220 530 {}
+N 2220 220 2340 220 {}
+N 2220 380 2340 380 {}
+N 2220 300 2280 300 {}
+N 1700 100 1700 70 {}
+N 1700 70 1700 0 {}
+N 1700 240 1700 210 {}
+N 1700 130 1700 170 {}
+N 1700 170 1700 210 {}
+N 1940 100 1940 70 {}
+N 1940 70 1940 0 {}
+N 1940 240 1940 210 {}
+N 1940 130 1940 170 {}
+N 1940 170 1940 210 {}
+N 1700 170 1940 170 {}
+N 1700 270 1700 470 {}
+N 1700 470 1420 470 {}
+N 1940 270 1940 470 {}
+N 1940 470 2220 470 {}
+N -100 0 2220 0 {}
+N -100 660 2220 660 {}
+N 2680 130 2680 110 {}
+N 2680 110 2800 110 {}
+N 2800 110 2920 110 {}
+N 2920 110 2920 130 {}
+N 2680 190 2680 210 {}
+N 2680 210 2800 210 {}
+N 2800 210 2920 210 {}
+N 2920 210 2920 190 {}
+N 2680 160 2560 160 {}
+N 2920 160 3040 160 {}
+N 3280 130 3280 110 {}
+N 3280 110 3400 110 {}
+N 3400 110 3520 110 {}
+N 3520 110 3520 130 {}
+N 3280 190 3280 210 {}
+N 3280 210 3400 210 {}
+N 3400 210 3520 210 {}
+N 3520 210 3520 190 {}
+N 3280 160 3160 160 {}
+N 3520 160 3640 160 {}
+N 2680 470 2680 450 {}
+N 2680 450 2800 450 {}
+N 2800 450 2920 450 {}
+N 2920 450 2920 470 {}
+N 2680 530 2680 550 {}
+N 2680 550 2800 550 {}
+N 2800 550 2920 550 {}
+N 2920 550 2920 530 {}
+N 2680 500 2560 500 {}
+N 2920 500 3040 500 {}
+N 3280 470 3280 450 {}
+N 3280 450 3400 450 {}
+N 3400 450 3520 450 {}
+N 3520 450 3520 470 {}
+N 3280 530 3280 550 {}
+N 3280 550 3400 550 {}
+N 3400 550 3520 550 {}
+N 3520 550 3520 530 {}
+N 3280 500 3160 500 {}
+N 3520 500 3640 500 {}
+N 4140 130 4140 110 {}
+N 4140 110 4260 110 {}
+N 4260 110 4380 110 {}
+N 4380 110 4380 130 {}
+N 4140 190 4140 210 {}
+N 4140 210 4260 210 {}
+N 4260 210 4380 210 {}
+N 4380 210 4380 190 {}
+N 4140 160 4020 160 {}
+N 4380 160 4500 160 {}
+N 4740 130 4740 110 {}
+N 4740 110 4860 110 {}
+N 4860 110 4980 110 {}
+N 4980 110 4980 130 {}
+N 4740 190 4740 210 {}
+N 4740 210 4860 210 {}
+N 4860 210 4980 210 {}
+N 4980 210 4980 190 {}
+N 4740 160 4620 160 {}
+N 4980 160 5100 160 {}
+N 4140 470 4140 450 {}
+N 4140 450 4260 450 {}
+N 4260 450 4380 450 {}
+N 4380 450 4380 470 {}
+N 4140 530 4140 550 {}
+N 4140 550 4260 550 {}
+N 4260 550 4380 550 {}
+N 4380 550 4380 530 {}
+N 4140 500 4020 500 {}
+N 4380 500 4500 500 {}
+N 4740 470 4740 450 {}
+N 4740 450 4860 450 {}
+N 4860 450 4980 450 {}
+N 4980 450 4980 470 {}
+N 4740 530 4740 550 {}
+N 4740 550 4860 550 {}
+N 4860 550 4980 550 {}
+N 4980 550 4980 530 {}
+N 4740 500 4620 500 {}
+N 4980 500 5100 500 {}
+N 2800 210 2800 250 {}
+N 2800 250 3100 250 {}
+N 3100 250 3400 250 {}
+N 3400 250 3400 210 {}
+N 3100 300 3100 250 {}
+N 2800 450 2800 410 {}
+N 2800 410 3100 410 {}
+N 3100 410 3400 410 {}
+N 3400 410 3400 450 {}
+N 3100 360 3100 410 {}
+N 4260 210 4260 250 {}
+N 4260 250 4560 250 {}
+N 4560 250 4860 250 {}
+N 4860 250 4860 210 {}
+N 4560 300 4560 250 {}
+N 4260 450 4260 410 {}
+N 4260 410 4560 410 {}
+N 4560 410 4860 410 {}
+N 4860 410 4860 450 {}
+N 4560 360 4560 410 {}
+N 2800 110 2800 70 {}
+N 2800 70 2760 70 {}
+N 4860 110 4860 70 {}
+N 4860 70 4900 70 {}
+N 2800 550 2800 590 {}
+N 2800 590 2760 590 {}
+N 4860 550 4860 590 {}
+N 4860 590 4900 590 {}
+N 3400 110 3400 40 {}
+N 3400 40 3720 40 {}
+N 3720 40 3720 300 {}
+N 3400 40 3340 40 {}
+N 4260 110 4260 40 {}
+N 4260 40 3940 40 {}
+N 3940 40 3940 300 {}
+N 4260 40 4320 40 {}
+N 3400 550 3400 620 {}
+N 3400 620 3720 620 {}
+N 3720 620 3940 620 {}
+N 3940 620 4260 620 {}
+N 4260 620 4260 550 {}
+N 3720 360 3720 620 {}
+N 3940 360 3940 620 {}
+N 3400 620 3340 620 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 1 {name=MB1
 L=8
 W=8
 nf=2
@@ -19,11 +240,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 3 0 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 1 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MB2
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MB2
 L=8
 W=8
 nf=2
@@ -37,11 +254,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -30 3 0 {name=l5 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 280 30 1 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 280 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MB6
+C {sky130_fd_pr/nfet_01v8.sym} 780 560 0 0 {name=MB6
 L=8
 W=8
 nf=2
@@ -55,11 +268,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 -30 3 0 {name=l9 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 540 30 1 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 540 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MB8
+C {sky130_fd_pr/nfet_01v8.sym} 1020 560 0 0 {name=MB8
 L=8
 W=8
 nf=2
@@ -73,11 +282,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -30 3 0 {name=l13 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 800 30 1 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 800 0 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MB5
+C {sky130_fd_pr/nfet_01v8.sym} 540 560 0 0 {name=MB5
 L=4.5
 W=1
 nf=1
@@ -91,11 +296,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -30 3 0 {name=l17 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1060 30 1 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1060 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MB3
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MB3
 L=4
 W=24
 nf=1
@@ -109,11 +310,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -30 3 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 30 1 0 {name=l22 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1320 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MB4
+C {sky130_fd_pr/pfet_01v8.sym} 540 100 0 0 {name=MB4
 L=4
 W=24
 nf=1
@@ -127,11 +324,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -30 3 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 30 1 0 {name=l26 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1540 0 0 0 {name=l27 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1580 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MB7
+C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MB7
 L=4
 W=9
 nf=1
@@ -145,11 +338,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -30 3 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1840 30 1 0 {name=l30 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1840 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB9
+C {sky130_fd_pr/pfet_01v8.sym} 1020 100 0 0 {name=MB9
 L=1
 W=2
 nf=1
@@ -163,12 +352,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 3 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 230 1 0 {name=l34 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} -20 200 0 0 {name=l35 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 20 200 2 0 {name=l36 sig_type=std_logic lab=vdd}
-T {CORE} -40 450 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MTAIL
+C {sky130_fd_pr/pfet_01v8.sym} 1680 100 0 0 {name=MTAIL
 L=4
 W=96
 nf=4
@@ -182,11 +366,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 510 3 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 570 1 0 {name=l38 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 540 0 0 {name=l39 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 540 2 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 540 0 0 {name=MTC
+C {sky130_fd_pr/pfet_01v8.sym} 1960 100 0 1 {name=MTC
 L=1
 W=12
 nf=2
@@ -200,11 +380,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 510 3 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 570 1 0 {name=l42 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 240 540 0 0 {name=l43 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 280 540 2 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 540 0 0 {name=MINA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 240 0 0 {name=MINA
 L=1
 W=80
 nf=8
@@ -218,11 +394,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 510 3 0 {name=l45 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 540 570 1 0 {name=l46 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 500 540 0 0 {name=l47 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 540 540 2 0 {name=l48 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 540 0 0 {name=MINB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 240 0 1 {name=MINB
 L=1
 W=80
 nf=8
@@ -236,11 +408,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 510 3 0 {name=l49 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 570 1 0 {name=l50 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 760 540 0 0 {name=l51 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 800 540 2 0 {name=l52 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 0 {name=MSA
+C {sky130_fd_pr/nfet_01v8.sym} 1440 560 0 1 {name=MSA
 L=8
 W=64
 nf=4
@@ -254,11 +422,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 510 3 0 {name=l53 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1060 570 1 0 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 540 0 0 {name=l55 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1060 540 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 540 0 0 {name=MSB
+C {sky130_fd_pr/nfet_01v8.sym} 2200 560 0 0 {name=MSB
 L=8
 W=64
 nf=4
@@ -272,11 +436,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 510 3 0 {name=l57 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1320 570 1 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 540 0 0 {name=l59 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1320 540 2 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 540 0 0 {name=MNCA
+C {sky130_fd_pr/nfet_01v8.sym} 1440 380 0 1 {name=MNCA
 L=1
 W=40
 nf=4
@@ -290,11 +450,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 510 3 0 {name=l61 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1580 570 1 0 {name=l62 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1540 540 0 0 {name=l63 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1580 540 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 540 0 0 {name=MNCB
+C {sky130_fd_pr/nfet_01v8.sym} 2200 380 0 0 {name=MNCB
 L=1
 W=40
 nf=4
@@ -308,11 +464,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 510 3 0 {name=l65 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1840 570 1 0 {name=l66 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1800 540 0 0 {name=l67 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1840 540 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 740 0 0 {name=MPCA
+C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 1 {name=MPCA
 L=0.5
 W=64
 nf=4
@@ -326,11 +478,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 710 3 0 {name=l69 sig_type=std_logic lab=pca}
-C {lab_pin.sym} 20 770 1 0 {name=l70 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 740 0 0 {name=l71 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 740 2 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 740 0 0 {name=MPCB
+C {sky130_fd_pr/pfet_01v8.sym} 2200 220 0 0 {name=MPCB
 L=0.5
 W=64
 nf=4
@@ -344,11 +492,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 710 3 0 {name=l73 sig_type=std_logic lab=pcb}
-C {lab_pin.sym} 280 770 1 0 {name=l74 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 240 740 0 0 {name=l75 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 280 740 2 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 520 740 0 0 {name=MPSA
+C {sky130_fd_pr/pfet_01v8.sym} 1440 100 0 1 {name=MPSA
 L=4
 W=96
 nf=4
@@ -362,11 +506,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 710 3 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 770 1 0 {name=l78 sig_type=std_logic lab=pca}
-C {lab_pin.sym} 500 740 0 0 {name=l79 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 540 740 2 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 780 740 0 0 {name=MPSB
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPSB
 L=4
 W=96
 nf=4
@@ -380,12 +520,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 710 3 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 770 1 0 {name=l82 sig_type=std_logic lab=pcb}
-C {lab_pin.sym} 760 740 0 0 {name=l83 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 800 740 2 0 {name=l84 sig_type=std_logic lab=vdd}
-T {CMFB SWITCHES} -40 990 0 0 0.6 0.6 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1080 0 0 {name=MS1N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 160 0 1 {name=MS1N
 L=0.15
 W=0.42
 nf=1
@@ -399,11 +534,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1050 3 0 {name=l85 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 1110 1 0 {name=l86 sig_type=std_logic lab=cst_p}
-C {lab_pin.sym} -20 1080 0 0 {name=l87 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 20 1080 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1080 0 0 {name=MS1P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 160 2 1 {name=MS1P
 L=0.35
 W=0.42
 nf=1
@@ -417,11 +548,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1050 3 0 {name=l89 sig_type=std_logic lab=cst_p}
-C {lab_pin.sym} 280 1110 1 0 {name=l90 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 240 1080 0 0 {name=l91 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 280 1080 2 0 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1080 0 0 {name=MS2N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 500 2 0 {name=MS2N
 L=0.15
 W=0.42
 nf=1
@@ -435,11 +562,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1050 3 0 {name=l93 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 540 1110 1 0 {name=l94 sig_type=std_logic lab=csb_p}
-C {lab_pin.sym} 500 1080 0 0 {name=l95 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 540 1080 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1080 0 0 {name=MS2P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 500 0 0 {name=MS2P
 L=0.35
 W=0.42
 nf=1
@@ -453,11 +576,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1050 3 0 {name=l97 sig_type=std_logic lab=csb_p}
-C {lab_pin.sym} 800 1110 1 0 {name=l98 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 760 1080 0 0 {name=l99 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 800 1080 2 0 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1080 0 0 {name=MS3N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 160 0 1 {name=MS3N
 L=0.15
 W=0.42
 nf=1
@@ -471,11 +590,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 1050 3 0 {name=l101 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1060 1110 1 0 {name=l102 sig_type=std_logic lab=cst_p}
-C {lab_pin.sym} 1020 1080 0 0 {name=l103 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1060 1080 2 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1080 0 0 {name=MS3P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 160 2 1 {name=MS3P
 L=0.35
 W=0.42
 nf=1
@@ -489,11 +604,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 1050 3 0 {name=l105 sig_type=std_logic lab=cst_p}
-C {lab_pin.sym} 1320 1110 1 0 {name=l106 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1280 1080 0 0 {name=l107 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1320 1080 2 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1080 0 0 {name=MS4N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 500 2 0 {name=MS4N
 L=0.15
 W=0.42
 nf=1
@@ -507,11 +618,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1050 3 0 {name=l109 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1580 1110 1 0 {name=l110 sig_type=std_logic lab=csb_p}
-C {lab_pin.sym} 1540 1080 0 0 {name=l111 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1580 1080 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1080 0 0 {name=MS4P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 500 0 0 {name=MS4P
 L=0.35
 W=0.42
 nf=1
@@ -525,11 +632,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1050 3 0 {name=l113 sig_type=std_logic lab=csb_p}
-C {lab_pin.sym} 1840 1110 1 0 {name=l114 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1800 1080 0 0 {name=l115 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1840 1080 2 0 {name=l116 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=MS5N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 160 0 1 {name=MS5N
 L=0.15
 W=0.42
 nf=1
@@ -543,11 +646,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1250 3 0 {name=l117 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 1310 1 0 {name=l118 sig_type=std_logic lab=cst_n}
-C {lab_pin.sym} -20 1280 0 0 {name=l119 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 20 1280 2 0 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1280 0 0 {name=MS5P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 160 2 1 {name=MS5P
 L=0.35
 W=0.42
 nf=1
@@ -561,11 +660,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1250 3 0 {name=l121 sig_type=std_logic lab=cst_n}
-C {lab_pin.sym} 280 1310 1 0 {name=l122 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 240 1280 0 0 {name=l123 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 280 1280 2 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1280 0 0 {name=MS6N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 500 2 0 {name=MS6N
 L=0.15
 W=0.42
 nf=1
@@ -579,11 +674,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1250 3 0 {name=l125 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 540 1310 1 0 {name=l126 sig_type=std_logic lab=csb_n}
-C {lab_pin.sym} 500 1280 0 0 {name=l127 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 540 1280 2 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1280 0 0 {name=MS6P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 500 0 0 {name=MS6P
 L=0.35
 W=0.42
 nf=1
@@ -597,11 +688,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1250 3 0 {name=l129 sig_type=std_logic lab=csb_n}
-C {lab_pin.sym} 800 1310 1 0 {name=l130 sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 760 1280 0 0 {name=l131 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 800 1280 2 0 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1280 0 0 {name=MS7N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 160 0 1 {name=MS7N
 L=0.15
 W=0.42
 nf=1
@@ -615,11 +702,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 1250 3 0 {name=l133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1060 1310 1 0 {name=l134 sig_type=std_logic lab=cst_n}
-C {lab_pin.sym} 1020 1280 0 0 {name=l135 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1060 1280 2 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1280 0 0 {name=MS7P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 160 2 1 {name=MS7P
 L=0.35
 W=0.42
 nf=1
@@ -633,11 +716,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 1250 3 0 {name=l137 sig_type=std_logic lab=cst_n}
-C {lab_pin.sym} 1320 1310 1 0 {name=l138 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1280 1280 0 0 {name=l139 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1320 1280 2 0 {name=l140 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1280 0 0 {name=MS8N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 500 2 0 {name=MS8N
 L=0.15
 W=0.42
 nf=1
@@ -651,11 +730,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1250 3 0 {name=l141 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1580 1310 1 0 {name=l142 sig_type=std_logic lab=csb_n}
-C {lab_pin.sym} 1540 1280 0 0 {name=l143 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1580 1280 2 0 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1280 0 0 {name=MS8P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 500 0 0 {name=MS8P
 L=0.35
 W=0.42
 nf=1
@@ -669,34 +744,80 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1250 3 0 {name=l145 sig_type=std_logic lab=csb_n}
-C {lab_pin.sym} 1840 1310 1 0 {name=l146 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1800 1280 0 0 {name=l147 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1840 1280 2 0 {name=l148 sig_type=std_logic lab=vdd}
-T {CMFB CAPACITORS} -40 1530 0 0 0.6 0.6 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1620 0 0 {name=CC1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1590 3 0 {name=l149 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 1650 1 0 {name=l150 sig_type=std_logic lab=vcmfb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1620 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1590 3 0 {name=l151 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 260 1650 1 0 {name=l152 sig_type=std_logic lab=vcmfb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1620 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1590 3 0 {name=l153 sig_type=std_logic lab=cst_p}
-C {lab_pin.sym} 520 1650 1 0 {name=l154 sig_type=std_logic lab=csb_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1620 0 0 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 1590 3 0 {name=l155 sig_type=std_logic lab=cst_n}
-C {lab_pin.sym} 780 1650 1 0 {name=l156 sig_type=std_logic lab=csb_n}
-T {PORTS} -40 1730 0 0 0.6 0.6 {}
-C {iopin.sym} 0 1820 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 260 1820 0 0 {name=p2 lab=vss}
-C {ipin.sym} 520 1820 0 0 {name=p3 lab=inp}
-C {ipin.sym} 780 1820 0 0 {name=p4 lab=inn}
-C {opin.sym} 1040 1820 0 0 {name=p5 lab=outp}
-C {opin.sym} 1300 1820 0 0 {name=p6 lab=outn}
-C {iopin.sym} 1560 1820 0 0 {name=p7 lab=ibias}
-C {ipin.sym} 0 1900 0 0 {name=p8 lab=vcm}
-C {iopin.sym} 260 1900 0 0 {name=p9 lab=vcmfb}
-C {ipin.sym} 520 1900 0 0 {name=p10 lab=phi1}
-C {ipin.sym} 780 1900 0 0 {name=p11 lab=phi1b}
-C {ipin.sym} 1040 1900 0 0 {name=p12 lab=phi2}
-C {ipin.sym} 1300 1900 0 0 {name=p13 lab=phi2b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 330 0 0 {name=CC1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3940 330 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 330 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 330 0 0 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 300 2 0 {name=l1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 600 300 2 0 {name=l2 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 840 300 2 0 {name=l3 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 760 560 0 0 {name=l4 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1080 300 2 0 {name=l5 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1000 560 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1460 100 2 0 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1460 220 2 0 {name=l8 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1460 380 2 0 {name=l9 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1460 560 2 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2180 100 0 0 {name=l11 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2180 220 0 0 {name=l12 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2180 380 0 0 {name=l13 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 2180 560 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1300 220 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 380 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 220 2 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 380 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 100 0 0 {name=l19 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1980 100 2 0 {name=l20 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 2560 160 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3040 160 2 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 160 2 0 {name=l23 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 2880 160 0 0 {name=l24 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 3160 160 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3640 160 2 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 160 2 0 {name=l27 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 3480 160 0 0 {name=l28 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 2560 500 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3040 500 2 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 500 2 0 {name=l31 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 2880 500 0 0 {name=l32 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 3160 500 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3640 500 2 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 500 2 0 {name=l35 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 3480 500 0 0 {name=l36 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 4020 160 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 160 2 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 160 2 0 {name=l39 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 4340 160 0 0 {name=l40 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 4620 160 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5100 160 2 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4780 160 2 0 {name=l43 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 4940 160 0 0 {name=l44 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 4020 500 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 500 2 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 500 2 0 {name=l47 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 4340 500 0 0 {name=l48 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 4620 500 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5100 500 2 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4780 500 2 0 {name=l51 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 4940 500 0 0 {name=l52 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 4900 70 2 0 {name=l53 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2760 590 0 0 {name=l54 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 4900 590 2 0 {name=l55 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 3340 40 0 0 {name=l56 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4320 40 2 0 {name=l57 sig_type=std_logic lab=outn}
+C {iopin.sym} -100 0 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -100 660 2 0 {name=p2 lab=vss}
+C {ipin.sym} 1660 240 0 0 {name=p3 lab=inp}
+C {ipin.sym} 1980 240 2 0 {name=p4 lab=inn}
+C {opin.sym} 2280 300 0 0 {name=p5 lab=outp}
+C {opin.sym} 1360 300 2 0 {name=p6 lab=outn}
+C {iopin.sym} 40 260 2 0 {name=p7 lab=ibias}
+C {ipin.sym} 2760 70 0 0 {name=p8 lab=vcm}
+C {iopin.sym} 3340 620 2 0 {name=p9 lab=vcmfb}
+C {ipin.sym} 2900 -60 0 0 {name=p10 lab=phi1}
+C {ipin.sym} 3060 -60 0 0 {name=p11 lab=phi1b}
+C {ipin.sym} 3220 -60 0 0 {name=p12 lab=phi2}
+C {ipin.sym} 3380 -60 0 0 {name=p13 lab=phi2b}
+T {BIAS} -100 -160 0 0 0.6 0.6 {}
+T {CORE} 1280 -160 0 0 0.6 0.6 {}
+T {CMFB} 2520 -160 0 0 0.6 0.6 {}
