@@ -23,7 +23,7 @@ Plan review
      - serious
      - Mid-rail switches are LVT; virtual-ground switches are NMOS; step two sweeps Ron at twelve points.
      - The CMFB switches of ``ota_fc`` are LVT transmission gates (in place). The twelve-point Ron sweep
-       (``roctane/blocks/switches.py``) reads the standard gate at 786 kOhm there, the worst of its points
+       (``roctane/blocks/switches.py``) reads the standard gate at 791 kOhm there, the worst of its points
        (``tests/test_blocks_switches.py``, in place). The kit has no LVT pfet below L = 0.35 um, so the LVT
        gate of the same sizes is an expected failure (``roctane:step2:lvt_gate_same_size``); with a 2/0.35
        pfet it reads 12.7 kOhm (in place). ``int1_settle`` and ``mod_tran`` at the -40 C, 1.62 V points:

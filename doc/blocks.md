@@ -91,7 +91,7 @@ supply and temperature points inside it. A switch that does not conduct reads as
 point. At one point the sweep agrees with the -3 dB corner of the same switch into 1 pF within 0.2 %.
 
 Design review finding 1 is kept as a test. The standard gate (nfet_01v8 1/0.15 with pfet_01v8 2/0.15) passing
-0.9 V at ss, -40 C, 1.62 V reads 786 kOhm, the worst of its twelve points. The kit has no pfet_01v8_lvt
+0.9 V at ss, -40 C, 1.62 V reads 791 kOhm, the worst of its twelve points. The kit has no pfet_01v8_lvt
 shorter than 0.35 um, so the LVT gate of the same sizes cannot be simulated (a strict xfail, listed as
 `roctane:step2:lvt_gate_same_size`). With the shortest LVT pfet, 2/0.35, the gate reads 12.7 kOhm.
 
