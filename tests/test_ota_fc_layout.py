@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -11,6 +9,7 @@ import pytest
 
 from layout import tech
 from layout.cells import ota_fc
+from conftest import LVS_FORM, xschem_netlist
 from layout.netlist import NetlistError, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,22 +18,7 @@ GENERATOR = [sys.executable, "-m", "layout.cells.ota_fc"]
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    """The netlist that xschem writes from the schematic, in a folder of its own."""
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH, so the schematic cannot be netlisted")
-    folder = tmp_path_factory.mktemp("netlist")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    command = [
-        "xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-        "--tcl", "set top_subckt 1; set lvs_netlist 1; set undo_type memory",
-        "-o", str(folder), "-N", "ota_fc.spice", "xschem/ota_fc.sch",
-    ]
-    run = subprocess.run(command, cwd=ROOT, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
-    path = folder / "ota_fc.spice"
-    if run.returncode or not path.is_file():
-        pytest.fail(f"xschem did not write the netlist (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
-    return path
+    return xschem_netlist(tmp_path_factory.mktemp("netlist"), "ota_fc.spice", "xschem/ota_fc.sch", LVS_FORM)
 
 
 @pytest.fixture(scope="module")

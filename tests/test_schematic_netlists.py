@@ -1,10 +1,10 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import LVS_FORM, xschem_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCES = Path(__file__).parent / "cases" / "netlists"
@@ -193,26 +193,12 @@ def same_circuit(old_text, new_text):
 
 # DRAWINGS AGAINST THEIR REFERENCES
 
-def _xschem(folder, name, drawing, tcl):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH, so the schematics cannot be netlisted")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", tcl + "set undo_type memory",
-               "-o", str(folder), "-N", name, drawing]
-    run = subprocess.run(command, cwd=ROOT, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
-    path = folder / name
-    if run.returncode or not path.is_file() or not path.stat().st_size:
-        pytest.fail(f"xschem did not write {name} from {drawing} (exit {run.returncode}):\n{run.stdout}\n{run.stderr}")
-    return path.read_text()
-
-
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlists")
     return {
-        "ota_fc_lvs": _xschem(folder, "ota_fc.spice", "xschem/ota_fc.sch", "set top_subckt 1; set lvs_netlist 1; "),
-        "ota_dc": _xschem(folder, "ota_dc.spice", "xschem/tb/ota_dc.sch", ""),
+        "ota_fc_lvs": xschem_netlist(folder, "ota_fc.spice", "xschem/ota_fc.sch", LVS_FORM).read_text(),
+        "ota_dc": xschem_netlist(folder, "ota_dc.spice", "xschem/tb/ota_dc.sch").read_text(),
     }
 
 

@@ -11,8 +11,8 @@ from roctane.bench.deck import corner_arguments, run
 from roctane.spice import SpiceError
 
 # With the kit's ngspice set-up both netlists hold the same devices at DC. What is left is the diffusion
-# geometry (xschem's formula against the drawn areas and perimeters): dropping it from the schematic moves
-# cmfb_err_mv by 0.23 mV and ota_idd_ua by under 0.01 %.
+# geometry (xschem's formula against the drawn areas and perimeters): dropping it from the schematic moved
+# cmfb_err_mv by 0.23 mV and left ota_idd_ua at 105.4 uA in its four printed digits.
 TOLERANCES = {"ota_idd_ua": ("relative", 0.002), "cmfb_err_mv": ("absolute", 0.5)}
 
 

@@ -117,7 +117,7 @@ and finger widths fall in different bins then changes: the bias mirrors of the s
 - `ota_dc` on the schematic with every device of nf fingers written as nf separate single-finger devices gave
   109.5 uA and -6.11 mV, the extracted figures.
 - Dropping the diffusion areas and perimeters from either netlist moved `cmfb_err_mv` by 0.23 mV at most and
-  left `ota_idd_ua` unchanged.
+  left `ota_idd_ua` unchanged in its four printed digits.
 - One nfet_01v8 8/8 of two fingers against two of 4/8 at the same bias gives a current ratio of 1.0446
   without the set-up and 1.0000 with it (`test_fingers_binned_by_finger_width` in `tests/test_spice_run.py`).
 
