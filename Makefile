@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 INSTALLED := build/.installed
 
-.PHONY: all install netlists gds test pytest signoff gain-check extracted-check loop blocks loop-speed loop-study clean check-env
+.PHONY: all install netlists gds test pytest signoff gain-check extracted-check noise-check loop blocks loop-speed loop-study clean check-env
 
 all: install netlists gds
 
@@ -58,6 +58,10 @@ gain-check: build/tb/ota_dc.spice $(INSTALLED)
 extracted-check: build/tb/ota_dc.spice $(NETLISTS) $(GDS) $(INSTALLED)
 	signoff extract signoff/sdm2.toml ota_fc
 	$(PYTHON) -m roctane.bench.extracted build/tb/ota_dc.spice build/extracted/ota_fc.spice
+
+# the first OTA's white noise held on Ci, .noise at tt, 125 C against step two's formula
+noise-check: build/tb/ota_dc.spice $(INSTALLED)
+	$(PYTHON) -m roctane.blocks.ota_noise_check
 
 # behavioural loop of the proving block: design record, speed, studies of doc/loop_study.md
 loop: $(INSTALLED)

@@ -355,3 +355,140 @@ findings below were mended in one change.
      - Headers dropped, argparse descriptions in the parser calls, ``layout`` a package whose cells run as
        ``python3 -m layout.cells.ota_fc``.
      - ``make gds`` and ``tests/test_ota_fc_layout.py`` (in place).
+
+Review of step two's record
+---------------------------
+
+One reviewer with no part in step two worked its record through by hand (findings 22 to 26 of the plan's
+review). The mends below changed the record: ``make blocks`` wrote the figures quoted here into
+``design/sdm2/blocks.toml`` and ``design/sdm2/report.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - 22
+     - The first integrator's load was counted twice: Ci in series with Cs + Cp added to a 2.2 pF that
+       already held it and the second integrator's Cs, which loads the first output only in phi1.
+     - serious
+     - The target lists the capacitors on each output by name for each phase (CMFB, feedforward sum, the
+       OTA's drains, wiring, and the next Cs where ``next_cs = true``). The integrating-phase total is CL:
+       0.352 pF, so gm falls from 322.5 uS to 256.6 uS with Ci raised to 8 pF. Step two also solves the
+       charge sharing of the second integrator's Cs on the first output in phi1 and takes its sampling
+       switches from it (32.1 kOhm in series, against 37.1 kOhm for one RC).
+     - ``test_first_load_leaves_out_the_second_cs_while_it_integrates``,
+       ``test_first_load_takes_the_second_cs_when_it_samples_in_phi2``,
+       ``test_a_garbled_load_list_is_named``, the sharing tests of ``tests/test_blocks_specs.py`` (in
+       place). Loads against the extracted cells: ``roctane:review4:loads_extracted``.
+   * - 23
+     - The OTA's white noise held on Ci each cycle was missing from the budget. With the hand-sized
+       ``ota_fc`` it comes to 10.3 uV in band, more than the OTA's whole share allows for it.
+     - serious
+     - A term (4/3) n kT beta / C_eff / OSR for each OTA, the bound with the switches as shorts, referred
+       to the integrator's input by 1, not by (Cs + Cp) / Cs (doc/blocks.md). Each OTA's share is split:
+       0.4 to this term, which limits the first OTA's noise factor to 3.11, and the rest, 9.50 uV, to
+       flicker and in-band thermal noise. The shares moved to 0.33 for kT/C and 0.52 for the first OTA,
+       with 0.05 in reserve, so Ci went to 8 pF and Cs to 2 pF. The loop adds the term each cycle.
+     - ``make noise-check`` at tt, 125 C, 1.8 V: .noise across Cs 116.2 uV against 116.9 uV by the formula
+       with the switches and 130.6 uV by the bound, with the measured 28.09 nV/rtHz and 256.4 uS;
+       ``tests/test_blocks_ota_noise.py`` holds it within 25 %, fails the formula times 2 and 0.5, and holds
+       the bound above .noise (in place). ``ota_fc`` has a noise factor of 6.9: ``roctane:step3:ota_fc``.
+   * - 24
+     - The wrong-way kick through Ci adds to the largest output, beyond the 0.3 V over which ``ota_dc``
+       measures the gain, and no bench ran that step.
+     - serious
+     - Step two writes the output's wrong-way move and the excursion for each integrator, from the largest
+       plate move on one side: 0.70 V and 0.93 V for the first with the listed loads, past both rails;
+       0.10 V and 0.27 V for the second. Step three checks the output branch over it.
+     - ``test_wrong_way_move_by_hand``, ``test_wrong_way_move_is_the_summing_kick_passed_on_by_ci``,
+       ``test_excursion_is_the_largest_output_plus_the_wrong_way_move`` (in place). The transistor-level
+       step in ``int1_settle``: ``roctane:review4:wrong_way_step``.
+   * - 25
+     - The tail was tied to gm/ID = 15, which the pair reaches only below 125 C, and each folding sink of
+       ``ota_fc`` carries less than the whole tail, so one side starves while slewing.
+     - moderate
+     - The record's basis column says that step three takes gm/ID from the tables at each corner and puts
+       each sink above the whole tail with margin.
+     - ``design/sdm2/report.md`` (in place). Step three: ``roctane:step3:sizing``.
+   * - 26
+     - doc/ota_fc.md settled with Ci = 4 pF, Cs = 1 pF and the whole tail into 2.2 pF.
+     - minor
+     - Redone from the record's loads and its time response: about 142 ns of 180 ns at 27 C and 154 ns at
+       125 C, with the kick and the starved top source counted.
+     - None beyond the note.
+
+The same change made ``roctane loop`` exit 1 when the planned peak misses the target's ``peak_sndr_db``, and
+marks a lane unstable once an integrator passes ten times the DAC level on a side
+(``test_planned_peak_below_the_target_exits_1``, ``test_strong_cubic_term_throws_the_figure_one_loop_out``,
+in place).
+
+Review of the change to step two
+--------------------------------
+
+The change above departs from the plan in the referral of the sampled OTA noise and adds the load lists, the
+charge sharing and the excursion. One reviewer who had no part in it worked cases through the uncommitted
+change with ngspice and numpy runs. The findings were mended in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - R4-1
+     - The noise check read Cs's plate at the virtual-ground switch (126.9 uV), but Ci keeps the voltage
+       across Cs (116.2 uV), because the top-plate switch carries the same noise current. Against the node
+       that Ci keeps, the one-pole formula was 1.26 of .noise in power, outside 25 %.
+     - moderate
+     - The check reads .noise across Cs and compares it with the formula with the switches' pole (A.9's
+       first-order term), 1.012 of .noise. Step two keeps the one-pole form as a bound, and the check holds
+       the bound above .noise.
+     - ``test_formula_agrees_at_tt_125c``, ``test_step_twos_bound_lies_above_the_held_noise``,
+       ``test_judge_takes_the_noise_across_cs``, ``test_held_bandwidth_by_hand`` (in place).
+   * - R4-2
+     - The excursion took the differential step only (0.225 V a side), while the summing-node kick took the
+       plate's move on one side with the input common mode (1.05 V), so the wrong-way move read 0.60 V where
+       the same plate move gives 0.70 V.
+     - moderate
+     - The excursion takes the same plate move as the kick: 0.70 V against the step and 0.93 V with the
+       largest output.
+     - ``test_wrong_way_move_is_the_summing_kick_passed_on_by_ci`` (in place).
+   * - R4-3
+     - The noise shares added up to 1.00 while the target's comment and doc/blocks.md spoke of a reserve.
+     - minor
+     - Shares of 0.33 and 0.52, which leave 0.05 in reserve.
+     - ``design/sdm2/report.md`` (in place).
+   * - R4-4
+     - The charge-sharing limit holds a nearly linear error (6.087e-5 from a tenth of the swing against
+       6.118e-5 from the swing), a gain error of the second integrator's branch that the loop would take far
+       more of. No loop run shows that half an LSB is needed.
+     - minor
+     - The record and doc/blocks.md say that the half-LSB rule is kept by choice, with both figures.
+     - None; no confirmation run tests the limit.
+   * - R4-5
+     - A clipped integrator never passes the bound of ten times the DAC level, so a planned loop that clips
+       and diverges is not marked unstable (``traditional3`` with a cubic term of 10 /V^2 and a 0.6 V clip
+       read -6.8 dB).
+     - minor
+     - Stated in doc/loop.md. The target's ``peak_sndr_db`` catches such a run.
+     - None.
+   * - R4-6
+     - The CMFB capacitor values named no run.
+     - minor
+     - The basis gives the kit's model terms, 2 fF/um2 on (W + 0.15 um)(L + 0.15 um) at typical.
+     - None beyond the target and doc/blocks.md.
+
+The reviewer found sound: the referral by 1 (a 10 mV offset during one phi2 of an ideal-OTA integrator moved
+the output by 2.500 mV at Cp = 0.5 pF and at 2 pF, where (Cs + Cp) / Cs would give 3.125 mV and 5.0 mV, and a
+transient-noise run over 198 cycles agreed), the charge-sharing model against ngspice (6.086e-5 and 1.894e-4
+against the model's 6.095e-5 and 1.893e-4), the wrong-way move against the hand figure, the budget arithmetic,
+and the figures of the earlier runs. The reviewer did not rerun ``make blocks``, the noise check at other
+corners, the loads against extracted cells, or ``loads_of`` on topologies other than ``feedforward2``.

@@ -26,11 +26,14 @@ def loop_command(args):
                                      settings.seeds, settings.points)
     lines = report(target, topology, settings, runs)
     print("\n".join(lines))
+
     if not args.print_only:
         record = Path(target.path).with_name("loop.toml")
         record.write_text(plan.record_text(f"roctane loop {args.target}", target, topology, settings, runs))
         print(f"wrote {record}")
-    return 0
+
+    # a nan peak, with no stable level, misses as well
+    return 0 if runs["planned"].peak_db >= target.peak_sndr_db else 1
 
 
 def blocks_command(args):
@@ -54,19 +57,40 @@ def blocks_command(args):
 
 
 def report(target, topology, settings, runs):
-    from roctane.loop import plan
+    from roctane.loop.simulate import UNSTABLE_FACTOR
 
     gains = ", ".join(f"{branch.target} gain {branch.gain:g}" for branch in topology.branches)
     lines = [f"{target.name}: {topology.name}, {gains}, tone {settings.tone_hz:.2f} Hz, "
              f"{settings.points} points, seeds {' '.join(map(str, settings.seeds))}"]
+    bound = UNSTABLE_FACTOR * target.vref_v
     for label, figure in (("ideal", "SQNR"), ("planned", "SNDR")):
         sweep = runs[label]
-        swing = plan.level_of_peak_swing(sweep, settings)
-        lines.append(f"  peak {figure} {sweep.peak_db:.2f} dB at {sweep.peak_level_dbfs:g} dBFS ({label} blocks)")
-        lines.append("    largest output a side up to that level: "
-                     + ", ".join(f"{state} {value:.3f} V" for state, value in zip(topology.states, swing)))
+        if sweep.peak_db == sweep.peak_db:
+            lines.append(f"  peak {figure} {sweep.peak_db:.2f} dB at {sweep.peak_level_dbfs:g} dBFS ({label} blocks)")
+            lines.append("    largest output a side up to that level: "
+                         + ", ".join(f"{state} {value:.3f} V"
+                                     for state, value in zip(topology.states, sweep.largest_swing())))
+        else:
+            lines.append(f"  no peak {figure}: every level unstable ({label} blocks)")
         if sweep.dr_db == sweep.dr_db:
             lines.append(f"    dynamic range {sweep.dr_db:.2f} dB")
+
+        # unstable levels, each with the largest state any integrator reached there
+        unstable = sweep.unstable.any(axis=1)
+        if unstable.any():
+            reached = sweep.swing_v.max(axis=0)
+            lines.append(f"    unstable, past {bound:g} V a side, left out: "
+                         + ", ".join(f"{level:g} dBFS (largest state {value:.3g} V)"
+                                     for level, value in zip(sweep.levels_dbfs[unstable], reached[unstable])))
+
+    planned, wanted = runs["planned"].peak_db, target.peak_sndr_db
+    if planned >= wanted:
+        verdict = f"met, {planned - wanted:.2f} dB to spare"
+    elif planned == planned:
+        verdict = f"missed by {wanted - planned:.2f} dB"
+    else:
+        verdict = "missed, no stable level"
+    lines.append(f"  planned peak SNDR {planned:.2f} dB against the target's {wanted:.2f} dB: {verdict}")
     return lines
 
 
@@ -76,8 +100,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     loop = commands.add_parser("loop", help="run the behavioural loop of a target",
                                description="Run the behavioural loop of a target with ideal and with planned "
-                               "blocks; print peak SQNR, peak SNDR and the integrator swings, and write loop.toml "
-                               "beside the target.")
+                               "blocks; print peak SQNR, peak SNDR, the integrator swings and the levels at which "
+                               "the loop ran unstable, and write loop.toml beside the target. Exits 1 when the "
+                               "planned peak SNDR misses the target's peak_sndr_db.")
     loop.add_argument("target", help="the target's TOML file, e.g. design/sdm2/target.toml")
     loop.add_argument("--print-only", action="store_true", help="write no loop.toml")
     loop.set_defaults(run=loop_command)

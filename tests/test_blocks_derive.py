@@ -1,10 +1,11 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from roctane import target as targets
-from roctane.blocks import confirm, derive, ktc, record, specs, step
+from roctane.blocks import confirm, derive, ktc, ota_noise, record, specs, step
 from roctane.loop import plan
 from roctane.loop.topology import feedforward2
 from roctane.target import TargetError
@@ -44,7 +45,8 @@ def test_specify_by_hand(spec):
     budget = specs.noise_budget(0.9, PEAK_LEVEL, SQNR, spec.budget)
     assert spec.cs_min_f == pytest.approx(4 * 1.380649e-23 * 398.15 / (128 * budget.ktc_v2), rel=1e-9)
     assert spec.cs_min_f == pytest.approx(1.487e-12, rel=1e-3)
-    assert spec.ota1_noise_v == pytest.approx(math.sqrt(0.4 * budget.thermal_v2), rel=1e-9)
+    # the short target gives half the first OTA's share to its sampled white noise
+    assert spec.ota1_noise_v == pytest.approx(math.sqrt(0.5 * 0.4 * budget.thermal_v2), rel=1e-9)
     first, second = spec.integrators
     assert first.cs_f == pytest.approx(1.6e-12) and second.cs_f == pytest.approx(0.5e-12)
     assert first.dc_gain_db == 60.0 and "specification" in first.dc_gain_basis
@@ -84,6 +86,113 @@ def test_switches_of_both_integrators(spec):
     assert rows["int2_input"].range_v == pytest.approx((0.9 - first.swing_v, 0.9 + first.swing_v))
     assert rows["int2_virtual_ground"].range_v == pytest.approx((0.40, 0.50))
     assert all(row.kind == "tg" for name, row in rows.items() if "input" in name or "dac" in name)
+
+
+# LOADS
+
+LOADED = (0.102e-12 + 0.08e-12 + 0.07e-12 + 0.1e-12, 0.155e-12 + 0.08e-12 + 0.07e-12 + 0.1e-12 + 0.5e-12)
+
+
+def loaded(tmp_path, text):
+    path = tmp_path / "target.toml"
+    path.write_text(text)
+    return targets.load(path)
+
+
+def short_text(old=None, new=None):
+    """The short target's text, with the first line that starts with old replaced by new."""
+    text = Path(SHORT).read_text()
+    if old is None:
+        return text
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(old)]
+    assert found, old
+    lines[found[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def test_first_load_leaves_out_the_second_cs_while_it_integrates(target, spec):
+    first, second = spec.integrators
+    assert first.load_f == pytest.approx(LOADED[0])
+    assert first.loads.total("sampling") == pytest.approx(LOADED[1])
+    assert first.loads.named("sampling")["next_cs_f"] == pytest.approx(second.cs_f)
+    assert "next_cs_f" not in first.loads.named("integrating")
+    assert first.settling.load_effective_f == pytest.approx(LOADED[0] + 4e-12 * 1.5e-12 / 5.5e-12)
+
+
+def test_first_load_takes_the_second_cs_when_it_samples_in_phi2(tmp_path):
+    text = short_text("next_cs = true", "next_cs = false")
+    text = text.replace("[plan.int1.load.sampling]", "next_cs = true\n\n[plan.int1.load.sampling]", 1)
+    case = spec_of(loaded(tmp_path, text))
+    first, second = case.integrators
+    assert first.load_f == pytest.approx(LOADED[0] + second.cs_f)
+    assert first.loads.named("integrating")["next_cs_f"] == pytest.approx(0.5e-12)
+    assert "next_cs_f" not in first.loads.named("sampling")
+    # nobody holds the first output for the second integrator's sampling, so its limit stays one RC
+    assert case.sharing is None
+    assert second.sampling_switch_ohm == pytest.approx(specs.sampling_switch_ohm(0.5e-12, 180e-9, 6.1176e-5), rel=1e-3)
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("wiring_f = 0.1e-12              # three", "", "plan.int1.load.integrating.wiring_f is missing"),
+    ("cmfb_f = 0.155e-12", "cmfb_f = -0.155e-12", "plan.int1.load.sampling.cmfb_f = -1.55e-13 is below 0"),
+    ("cmfb_f = 0.102e-12", "bond_f = 0.2e-12\ncmfb_f = 0.102e-12", "plan.int1.load.integrating.bond_f is not a known"),
+    ("next_cs = true", "next_cs = 1", "plan.int1.load.sampling.next_cs must be true or false"),
+    ("[plan.int2.load.sampling]", "[plan.int2.load.sampling]\nnext_cs = true", "int2 has no next stage"),
+    ("[plan.int2.load.sampling]", "[plan.int2.load.sample]", "plan.int2.load.sample is not a phase"),
+])
+def test_a_garbled_load_list_is_named(tmp_path, old, new, named):
+    with pytest.raises(TargetError, match=named):
+        plan.loads_of(loaded(tmp_path, short_text(old, new)), feedforward2(0.25, 0.25))
+
+
+def test_a_missing_phase_or_list_is_named(tmp_path):
+    text = short_text()
+    start, end = text.index("[plan.int1.load.sampling]"), text.index("[plan.int2]")
+    with pytest.raises(TargetError, match="plan.int1.load.sampling is missing"):
+        plan.loads_of(loaded(tmp_path, text[:start] + text[end:]), feedforward2(0.25, 0.25))
+    start = text.index("[plan.int2.load.integrating]")
+    with pytest.raises(TargetError, match="plan.int2.load is missing"):
+        plan.loads_of(loaded(tmp_path, text[:start]), feedforward2(0.25, 0.25))
+
+
+# NOISE SPLIT AND EXCURSION
+
+def test_ota_share_splits_into_sampled_and_in_band(spec):
+    budget = specs.noise_budget(0.9, PEAK_LEVEL, SQNR, spec.budget)
+    first, second = spec.integrators
+    assert first.ota_share_v2 == pytest.approx(budget.ota1_v2)
+    assert first.ota_sampled_v2 + first.ota_in_band_v ** 2 == pytest.approx(budget.ota1_v2, rel=1e-12)
+    assert first.ota_sampled_v2 == pytest.approx(0.5 * budget.ota1_v2)
+    # the noise factor limit gives back the sampled share
+    back = ota_noise.in_band_v2(ota_noise.sampled_v2(first.noise_factor, 1e-4, 398.15, first.settling.beta,
+                                                     first.settling.load_effective_f), 128)
+    assert back == pytest.approx(first.ota_sampled_v2, rel=1e-9)
+    assert second.ota_share_v2 == pytest.approx(budget.second_v2 / 2 / spec.second_factor)
+
+
+def test_excursion_is_the_largest_output_plus_the_wrong_way_move(spec):
+    for block in spec.integrators:
+        assert block.wrong_way_v > 0
+        assert block.excursion_v == pytest.approx(block.largest_output_v + block.wrong_way_v)
+    first = spec.integrators[0]
+    kick, _ = specs.excursion(first.step_left_v, first.largest_output_v, first.cs_f, first.ci_f,
+                              first.parasitic_f, first.load_f, first.settling.gm_s, first.settling.gm_s / 15.0,
+                              180e-9, 1e-9)
+    assert first.wrong_way_v == pytest.approx(kick)
+
+
+def test_second_sampling_switches_come_from_the_charge_sharing(spec):
+    first, second = spec.integrators
+    shared = spec.sharing
+    assert shared.cs_next_f == pytest.approx(second.cs_f)
+    assert shared.load_f == pytest.approx(LOADED[1] - second.cs_f)
+    assert shared.gm_s == pytest.approx(first.settling.gm_s)
+    assert second.sampling_switch_ohm == pytest.approx(shared.switch_ohm)
+    assert shared.switch_ohm < shared.single_ohm
+    rows = {row.name: row for row in spec.switches}
+    assert rows["int2_input"].limit_ohm == pytest.approx(shared.switch_ohm / 2)
+    assert "held by its OTA" in rows["int2_bottom"].basis
 
 
 def test_specify_refuses_the_wrong_number_of_outputs(target):
@@ -147,6 +256,9 @@ def test_noise_models_take_the_least_capacitors(target, spec):
     assert first["noise_sampling_v2"] == pytest.approx(ktc.sampling_v2(spec.cs_min_f, 398.15))
     assert first["ota_noise"].in_band_rms(10.0, 1e4) == pytest.approx(spec.ota1_noise_v, rel=1e-2)
     assert second["noise_integrating_v2"] == pytest.approx(ktc.integrating_v2(spec.cs2_min_f, 398.15))
+    # the sampled white noise, a side and per cycle, gives back the in-band share: two sides over the OSR
+    for model, block in zip((first, second), spec.integrators):
+        assert 2 * model["noise_ota_sampled_v2"] / 128 == pytest.approx(block.ota_sampled_v2, rel=1e-12)
 
 
 # SWITCH WIDTHS

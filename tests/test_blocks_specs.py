@@ -1,17 +1,16 @@
 import math
-from dataclasses import replace
 
 import numpy as np
 import pytest
 from scipy.integrate import trapezoid
 
-from roctane.blocks import specs
-from roctane.loop.models import ParameterError, half_circuit_error, leak
+from roctane.blocks import ota_noise, specs
+from roctane.loop.models import ParameterError, half_circuit_error, leak, sharing_error
 
 BUDGET = specs.Budget(noise_below_peak_db=83.0, ktc_share=0.40, ota1_share=0.40, second_share=0.05,
                       jitter_share=0.05, gain_rise_db=0.1, first_ota_dc_gain_db=60.0, settling_error=1e-3,
                       phase_s=180e-9, edge_s=1e-9, delay_s=2e-9, swing_margin=0.2, gm_over_id=15.0, switch_share=0.25,
-                      loop_tolerance_db=1.0)
+                      loop_tolerance_db=1.0, sampled_fraction=0.5)
 
 
 # NOISE BUDGET
@@ -146,6 +145,150 @@ def test_kick_by_hand():
     assert specs.kick_v(1.05, 1.6e-12, 6.4e-12, 0.5e-12, 0.0) == pytest.approx(1.05 * 1.6 / 2.1, rel=1e-9)
 
 
+def test_wrong_way_move_by_hand():
+    """A fast edge and no current limit: the output first jumps against the step by Ci^2 / det of it, the
+    plate's move on Cs shared with Cp and Ci in series with CL, then passed on by Ci over Ci + CL."""
+    cs, ci, cp, cl = 2e-12, 8e-12, 0.5e-12, 0.35e-12
+    det = (cs + cp + ci) * (ci + cl) - ci ** 2
+    # a plate move of 0.9 V on Cs is an output step of 0.225 V
+    kick, excursion = specs.excursion(0.9, 0.23, cs, ci, cp, cl, 250e-6, math.inf, 180e-9, 1e-12)
+    assert kick == pytest.approx(0.225 * ci ** 2 / det, rel=1e-2)
+    assert excursion == pytest.approx(0.23 + kick, rel=1e-12)
+    # a heavier load takes less of the kick
+    heavier, _ = specs.excursion(0.9, 0.23, cs, ci, cp, 2.2e-12, 250e-6, math.inf, 180e-9, 1e-12)
+    assert heavier == pytest.approx(0.225 * ci ** 2 / ((cs + cp + ci) * (ci + 2.2e-12) - ci ** 2), rel=1e-2)
+    assert heavier < kick
+
+
+def test_wrong_way_move_is_the_summing_kick_passed_on_by_ci():
+    """The same plate move kicks the summing node by kick_v, and Ci passes Ci / (Ci + CL) of it to the output."""
+    cs, ci, cp, cl = 2e-12, 8e-12, 0.5e-12, 0.352e-12
+    kick, _ = specs.excursion(1.05, 0.23, cs, ci, cp, cl, 256.6e-6, 256.6e-6 / 15, 180e-9, 1e-9)
+    assert kick == pytest.approx(specs.kick_v(1.05, cs, ci, cp, cl) * ci / (ci + cl), rel=3e-2)
+
+
+SHARING = dict(ci=8e-12, cp=0.5e-12, cl=0.4e-12)
+
+
+def test_sharing_against_one_rc_by_hand():
+    """An OTA far faster than the switch: Cs charges as one RC, exp(-T / R Cs)."""
+    error = sharing_error(0.2, 0.5e-12, 20e3, *SHARING.values(), 50e-3, math.inf, 50e-9)
+    assert error == pytest.approx(math.exp(-5.0), rel=2e-2)
+
+
+def test_sharing_against_the_linear_network():
+    """Without a current limit the network is linear; its matrix exponential gives the same end value."""
+    from scipy.linalg import expm
+    ci, cp, cl = SHARING.values()
+    cs, r, gm, phase = 0.5e-12, 30e3, 250e-6, 180e-9
+    inverse = np.linalg.inv(np.array([[cp + ci, -ci], [-ci, cl + ci]]))
+    # states: summing node, output, Cs; the pair pulls -gm v_s into the output
+    drive = np.array([[0.0, 0.0, 0.0], [-gm, -1 / r, 1 / r]])
+    rates = np.vstack([inverse @ drive, [0.0, 1 / (r * cs), -1 / (r * cs)]])
+    end = expm(rates * phase) @ np.array([0.0, 0.2, 0.0])
+    expected = (0.2 - end[2]) / 0.2
+    assert sharing_error(0.2, cs, r, ci, cp, cl, gm, math.inf, phase) == pytest.approx(expected, rel=1e-3)
+
+
+def test_sharing_slews_with_a_small_current():
+    free = sharing_error(0.3, 0.5e-12, 30e3, *SHARING.values(), 250e-6, math.inf, 180e-9)
+    held = sharing_error(0.3, 0.5e-12, 30e3, *SHARING.values(), 250e-6, 0.5e-6, 180e-9)
+    assert held > 10 * free
+
+
+def test_sharing_finds_the_largest_switch():
+    error = 6.1e-5
+    found = specs.sharing(0.278, 0.5e-12, *SHARING.values(), 250e-6, 250e-6 / 15, 180e-9, error)
+    assert found.switch_ohm < found.single_ohm and found.error_at_single > error
+    ci, cp, cl = SHARING.values()
+    assert sharing_error(0.278, 0.5e-12, 0.995 * found.switch_ohm, ci, cp, cl, 250e-6, 250e-6 / 15, 180e-9) <= error
+    assert sharing_error(0.278, 0.5e-12, 1.005 * found.switch_ohm, ci, cp, cl, 250e-6, 250e-6 / 15, 180e-9) > error
+
+
+def test_sharing_nears_the_single_rc_limit_behind_a_fast_ota():
+    found = specs.sharing(0.278, 0.5e-12, *SHARING.values(), 4e-3, 1e-3, 180e-9, 6.1e-5)
+    assert found.single_ohm * 0.98 < found.switch_ohm <= found.single_ohm
+
+
+def test_sharing_refuses_an_ota_that_cannot_hold():
+    with pytest.raises(specs.SpecError, match="cannot settle"):
+        specs.sharing(0.278, 0.5e-12, *SHARING.values(), 1e-6, 1e-7, 180e-9, 6.1e-5)
+
+
+@pytest.mark.parametrize("change", [dict(output_v=0.0), dict(cs_next=-1e-12), dict(r_switch=0.0),
+                                    dict(gm=math.nan), dict(phase="180e-9")])
+def test_sharing_refuses_garbled_figures(change):
+    arguments = dict(output_v=0.2, cs_next=0.5e-12, r_switch=30e3, ci=8e-12, cp=0.5e-12, cl=0.4e-12, gm=250e-6,
+                     current=1e-5, phase=180e-9)
+    arguments.update(change)
+    with pytest.raises(ParameterError):
+        sharing_error(**arguments)
+
+
+# SAMPLED OTA NOISE
+
+def test_pair_density_by_hand():
+    # 16 kT / (3 gm) at 125 C and 256 uS: 10.7 nV/rtHz
+    density = ota_noise.pair_density_v2_hz(256e-6, 398.15)
+    assert math.sqrt(density) == pytest.approx(10.70e-9, rel=2e-3)
+    assert ota_noise.white_density_v2_hz(6.7, 256e-6, 398.15) == pytest.approx(6.7 * density, rel=1e-12)
+
+
+def test_summing_node_noise_by_hand():
+    """27.7 nV/rtHz through beta gm / (4 C_eff) = 0.7529 x 256 uS / (4 x 3.781 pF) = 12.74 MHz is 98.9 uV
+    rms; over an OSR of 128 it is 8.74 uV in band."""
+    density = (27.7e-9) ** 2
+    assert ota_noise.noise_bandwidth_hz(256e-6, 0.7529, 3.781e-12) == pytest.approx(12.744e6, rel=1e-3)
+    summing = ota_noise.summing_node_v2(density, 256e-6, 0.7529, 3.781e-12)
+    assert math.sqrt(summing) == pytest.approx(98.89e-6, rel=1e-3)
+    assert math.sqrt(ota_noise.in_band_v2(summing, 128)) == pytest.approx(8.741e-6, rel=1e-3)
+
+
+def test_sampled_noise_is_four_thirds_n_kt_beta_over_c_eff():
+    kt = 1.380649e-23 * 398.15
+    sampled = ota_noise.sampled_v2(2.5, 256e-6, 398.15, 0.762, 2.26e-12)
+    assert sampled == pytest.approx(4 / 3 * 2.5 * kt * 0.762 / 2.26e-12, rel=1e-12)
+    # gm drops out
+    assert ota_noise.sampled_v2(2.5, 100e-6, 398.15, 0.762, 2.26e-12) == pytest.approx(sampled)
+
+
+def test_held_bandwidth_by_hand():
+    """With the switches as shorts it is the one pole, beta gm / (4 C_eff). With switches, A.9's first-order
+    term gains Ci gm R Cs."""
+    gm, cs, ci, cp, cl, r = 256.6e-6, 2e-12, 8e-12, 0.5e-12, 0.352e-12, 1443.0
+    beta, load = ci / (ci + cs + cp), cl + ci * (cs + cp) / (ci + cs + cp)
+    shorted = ota_noise.held_bandwidth_hz(gm, cs, ci, cp, cl, 0.0)
+    assert shorted == pytest.approx(ota_noise.noise_bandwidth_hz(gm, beta, load), rel=1e-12)
+    assert shorted == pytest.approx(21.64e6, rel=1e-3)
+    tau = load / (beta * gm)
+    assert ota_noise.held_bandwidth_hz(gm, cs, ci, cp, cl, r) == pytest.approx(1 / (4 * (tau + r * cs)), rel=1e-12)
+    assert ota_noise.held_v2(7.89e-16, gm, cs, ci, cp, cl, r) < ota_noise.summing_node_v2(7.89e-16, gm, beta, load)
+
+
+def test_noise_factor_inverts_the_sampled_noise():
+    limit = 5e-11
+    factor = ota_noise.noise_factor_for(limit, 398.15, 0.762, 2.26e-12, 128)
+    back = ota_noise.in_band_v2(ota_noise.sampled_v2(factor, 1e-4, 398.15, 0.762, 2.26e-12), 128)
+    assert back == pytest.approx(limit, rel=1e-12)
+    # a lighter load lets less through
+    assert ota_noise.noise_factor_for(limit, 398.15, 0.762, 1.9e-12, 128) < factor
+
+
+@pytest.mark.parametrize("function, arguments", [
+    (ota_noise.noise_bandwidth_hz, (256e-6, 1.2, 3e-12)),
+    (ota_noise.noise_bandwidth_hz, (256e-6, 0.75, 0.0)),
+    (ota_noise.summing_node_v2, (math.nan, 256e-6, 0.75, 3e-12)),
+    (ota_noise.pair_density_v2_hz, (-1e-4, 398.15)),
+    (ota_noise.in_band_v2, (1e-8, 0)),
+    (ota_noise.held_v2, (7.89e-16, 256e-6, 2e-12, 8e-12, 0.5e-12, 0.35e-12, -1.0)),
+    (ota_noise.held_bandwidth_hz, (256e-6, 0.0, 8e-12, 0.5e-12, 0.35e-12, 1e3)),
+    (ota_noise.noise_factor_for, (0.0, 398.15, 0.75, 3e-12, 128)),
+])
+def test_sampled_noise_refuses_garbled_figures(function, arguments):
+    with pytest.raises(ValueError):
+        function(*arguments)
+
+
 # TIMING
 
 def test_timing_by_hand():
@@ -179,7 +322,7 @@ class FakeTarget:
 TABLE = {"noise_below_peak_db": 83.0, "ktc_share": 0.4, "ota1_share": 0.4, "second_share": 0.05,
          "jitter_share": 0.05, "gain_rise_db": 0.1, "first_ota_dc_gain_db": 60.0, "settling_error": 1e-3,
          "phase_s": 180e-9, "edge_s": 1e-9, "delay_s": 2e-9, "swing_margin": 0.2, "gm_over_id": 15.0, "switch_share": 0.25,
-         "loop_tolerance_db": 1.0}
+         "loop_tolerance_db": 1.0, "sampled_fraction": 0.5}
 
 
 def test_budget_reads_the_table():
@@ -202,6 +345,15 @@ def test_budget_names_a_missing_field(key):
 def test_budget_names_a_garbled_field(key, value, named):
     with pytest.raises(ValueError, match=named):
         specs.budget_of(FakeTarget(dict(TABLE, **{key: value})))
+
+
+@pytest.mark.parametrize("value, fails", [(1e-6, False), (0.999999, False), (0.0, True), (1.0, True), (-0.1, True)])
+def test_sampled_fraction_just_inside_and_just_past_its_ends(value, fails):
+    if fails:
+        with pytest.raises(ValueError, match="budget.sampled_fraction"):
+            specs.budget_of(FakeTarget(dict(TABLE, sampled_fraction=value)))
+    else:
+        assert specs.budget_of(FakeTarget(dict(TABLE, sampled_fraction=value))).sampled_fraction == value
 
 
 def test_shares_just_inside_and_just_past_one():

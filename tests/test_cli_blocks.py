@@ -125,6 +125,15 @@ def test_committed_record_matches_the_derivation():
         assert table["slew_v_per_s"] == pytest.approx(block.settling.slew_v_per_s, rel=2e-3)
         assert table["integrating_switches_ohm"] == pytest.approx(block.settling.switch_ohm, rel=2e-3)
         assert table["sampling_switches_ohm"] == pytest.approx(block.sampling_switch_ohm, rel=2e-3)
+        assert table["load_f"] == pytest.approx(block.load_f, rel=2e-3)
+        assert table["load_sampling_f"] == pytest.approx(block.loads.total("sampling"), rel=2e-3)
+        assert table["excursion_v"] == pytest.approx(block.excursion_v, abs=1e-4)
+        # loop.toml quotes the SQNR to 0.01 dB, which moves what quantization leaves by up to 0.2 %
+        assert table["noise_factor"] == pytest.approx(block.noise_factor, rel=5e-3)
+        for phase in plan.PHASES:
+            assert table["load"][phase] == pytest.approx(block.loads.named(phase), rel=2e-3)
+    assert record["sharing"]["switch_ohm"] == pytest.approx(spec.sharing.switch_ohm, rel=2e-3)
+    assert record["noise"]["ota1_noise_factor"] == pytest.approx(spec.integrators[0].noise_factor, rel=5e-3)
     for row in spec.switches:
         assert record["switch"][row.name]["limit_ohm"] == pytest.approx(row.limit_ohm, rel=2e-3)
 

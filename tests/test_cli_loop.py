@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -146,3 +147,43 @@ def test_committed_loop_record_is_current(capsys):
     sndr = float(re.search(r"peak SNDR (\S+) dB", out).group(1))
     assert sqnr == pytest.approx(record["ideal"]["peak_sqnr_db"], abs=0.3)
     assert sndr == pytest.approx(record["planned"]["peak_sndr_db"], abs=0.3)
+
+
+# PLANNED PEAK AND UNSTABLE LEVELS
+
+def test_planned_peak_below_the_target_exits_1(tmp_path, capsys):
+    """The first integrator's Ci written as 6.4 F rather than pF: the planned peak misses 80 dB."""
+    status, out, _ = run(edited(tmp_path, "plan.int1", "ci_f", "6.4"), capsys)
+    assert status == 1
+    assert re.search(r"planned peak SNDR \d+\.\d\d dB against the target's 80\.00 dB: missed by", out)
+    assert tomllib.loads((tmp_path / "loop.toml").read_text())["planned"]["peak_sndr_db"] < 80.0
+
+
+def test_target_just_under_and_just_over_the_planned_peak(tmp_path, capsys):
+    path = tmp_path / "target.toml"
+    path.write_text(SHORT.read_text())
+    _, out, _ = run(path, capsys)
+    peak = float(re.search(r"peak SNDR (\S+) dB at", out).group(1))
+    for wanted, expected in ((peak - 0.01, 0), (peak + 0.01, 1)):
+        status, out, _ = run(edited(tmp_path, "target", "peak_sndr_db", f"{wanted:.2f}"), capsys)
+        assert status == expected
+        assert ("missed by" in out) == (expected == 1)
+
+
+def test_unstable_level_is_reported_and_recorded(tmp_path, capsys):
+    """The ideal loop overloads 1 dB above full scale; the clipped planned loop does not."""
+    _, out, _ = run(edited(tmp_path, "loop", "levels_dbfs", "[-40.0, -6.0, 1.0]"), capsys)
+    assert re.search(r"unstable, past 9 V a side, left out: 1 dBFS \(largest state \S+ V\)", out)
+    assert out.count("unstable, past") == 1
+    record = tomllib.loads((tmp_path / "loop.toml").read_text())
+    assert record["ideal"]["unstable_dbfs"] == [1]
+    assert record["ideal"]["peak_level_dbfs"] == -6 and math.isnan(record["ideal"]["sqnr_db"][-1])
+    assert "unstable_dbfs" not in record["planned"]
+
+
+def test_no_stable_level_still_writes_the_record(tmp_path, capsys):
+    status, out, _ = run(edited(tmp_path, "loop", "levels_dbfs", "[1.0, 3.0]"), capsys)
+    assert status == 1
+    assert "no peak SQNR: every level unstable (ideal blocks)" in out
+    record = tomllib.loads((tmp_path / "loop.toml").read_text())
+    assert record["ideal"]["unstable_dbfs"] == [1, 3] and math.isnan(record["ideal"]["peak_sqnr_db"])

@@ -8,8 +8,8 @@ from roctane import target as targets
 from roctane.loop import algebra, plan, spectrum
 from roctane.blocks.ktc import integrating_v2, sampling_v2
 from roctane.loop.models import Integrator, Loop, NoiseSpectrum, ParameterError, Quantizer
-from roctane.loop.simulate import Sweep, simulate, sweep
-from roctane.loop.topology import Branch, cascade, feedforward2, quantizer_only
+from roctane.loop.simulate import UNSTABLE_FACTOR, Sweep, simulate, sweep, unstable_lanes
+from roctane.loop.topology import Branch, Topology, cascade, feedforward2, quantizer_only, traditional3
 
 FS = 2.56e6
 BAND = 10e3
@@ -85,6 +85,26 @@ def test_ktc_noise_in_band_by_hand():
     run = simulate(feedforward2(), loop, [0.45], (1, 2), N, TONE)
     noise = spectrum.measure(run.output, FS, BAND, TONE).noise.mean()
     assert 10 * math.log10(noise / (2 * variance / 128)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_sampled_ota_noise_in_band_by_hand():
+    """The OTA's white noise held on Ci is a white term a side per cycle, like kT/C: 2 sigma^2 / OSR in band."""
+    variance = 1e-6
+    loop = first_only(ideal(), noise_ota_sampled_v2=variance)
+    run = simulate(feedforward2(), loop, [0.45], (1, 2), N, TONE)
+    noise = spectrum.measure(run.output, FS, BAND, TONE).noise.mean()
+    assert 10 * math.log10(noise / (2 * variance / 128)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_planned_loop_holds_the_sampled_ota_noise_of_its_plan():
+    """Half the differential term on each side, from the plan's noise factor, beta and integrating-phase load."""
+    from roctane.blocks import ota_noise
+    first = planned().integrators[0]
+    beta = 8.0 / 10.5
+    load = 0.352e-12 + 8.0 * 2.5 / 10.5 * 1e-12
+    expected = ota_noise.sampled_v2(2.5, 380e-6, 398.15, beta, load) / 2
+    assert first.noise_ota_sampled_v2 == pytest.approx(expected, rel=1e-9)
+    assert first.settling.load_f == pytest.approx(0.352e-12)
 
 
 def test_jitter_in_band_by_hand():
@@ -216,6 +236,100 @@ def test_peak_swing_takes_the_levels_up_to_the_peak():
                      peak_level_dbfs=peak_level, dr_db=math.nan, swing_v=np.array(swings), signal=None, noise=None)
 
     rising = made(-10.0, [[0.1, 0.2, 0.3], [0.05, 0.04, 0.9]])
-    assert plan.level_of_peak_swing(rising, settings) == (0.2, 0.05)
+    assert rising.largest_swing() == (0.2, 0.05)
     falling = made(-5.0, [[0.3, 0.2, 0.1], [0.01, 0.04, 0.02]])
-    assert plan.level_of_peak_swing(falling, settings) == (0.3, 0.04)
+    assert falling.largest_swing() == (0.3, 0.04)
+
+
+# UNSTABLE LANES
+
+SHORT = 8192
+SHORT_TONE = spectrum.coherent_frequency(FS, SHORT, 1950.0)
+HELD_LEVELS = (-50.0, -20.0, -6.0)
+
+
+def cubic(coefficient):
+    """The ideal traditional3 loop with a cubic term (1/V^2) on every integrator's input."""
+    return Loop(integrators=tuple(Integrator(distortion=(0.0, coefficient, 0.0, 0.0)) for _ in range(3)))
+
+
+def ramp():
+    """One integrator that only sums the input, so its state is known sample by sample."""
+    return Topology(name="ramp", states=("x1",), update_order=(0,), branches=(Branch("x1", 1.0, (("u", 1.0),)),),
+                    quantizer=(("x1", 1.0),), levels=2)
+
+
+def test_strong_cubic_term_throws_the_figure_one_loop_out():
+    plain = sweep(traditional3(), cubic(0.0), HELD_LEVELS, SHORT_TONE, BAND, seeds=(1, 2), n_points=SHORT)
+    assert not plain.unstable.any()
+    assert plain.peak_db > 100 and plain.swing_v.max() < 1.0
+
+    bent = sweep(traditional3(), cubic(10.0), HELD_LEVELS, SHORT_TONE, BAND, seeds=(1, 2), n_points=SHORT)
+    assert bent.unstable.all()
+    assert math.isnan(bent.peak_db) and math.isnan(bent.peak_level_dbfs) and math.isnan(bent.dr_db)
+    assert np.isnan(bent.sndr_db).all()
+    assert all(math.isnan(value) for value in bent.largest_swing())
+
+
+def test_bound_marks_just_past_and_keeps_just_inside():
+    bound = UNSTABLE_FACTOR * 0.9
+    peaks = np.array([[0.1, 0.1], [bound * (1 - 1e-9), bound * (1 + 1e-9)]])
+    assert unstable_lanes(peaks, 0.9).tolist() == [False, True]
+    assert unstable_lanes(peaks[:, ::-1], 0.9).tolist() == [True, False]
+    assert unstable_lanes(np.array([[bound, np.nan, 0.1], [0.1, 0.1, np.inf]]), 0.9).tolist() == [False, True, True]
+
+
+def test_lane_just_inside_the_bound_holds_and_one_just_past_is_marked():
+    """Each side of the ramp takes half of every input sample, so a lane ends at the height it was given."""
+    bound = UNSTABLE_FACTOR * 0.9
+    heights = (bound * (1 - 1e-6), bound * (1 + 1e-6))
+    loop = Loop(initial_v=0.0, integrators=(Integrator(),))
+    for order in (heights, heights[::-1]):
+        added = np.tile(2 * np.array(order) / 1024, (1024, 1))
+        run = simulate(ramp(), loop, [0.0], (1, 2), 1024, TONE, added_v=added)
+        assert run.peak_v[0] == pytest.approx(order, rel=1e-9)
+        assert run.unstable.tolist() == [height > bound for height in order]
+
+
+@pytest.mark.filterwarnings("error")
+def test_overflowed_lane_stays_in_its_lane():
+    """A kick of 1e200 V overflows one seed's lane; the other runs as it does alone, and nothing warns."""
+    for kicked in (0, 1):
+        added = np.zeros((4096, 2))
+        added[100, kicked] = 1e200
+        run = simulate(traditional3(), cubic(2.0), [0.09], (1, 2), 4096, SHORT_TONE, added_v=added)
+        held = 1 - kicked
+        alone = simulate(traditional3(), cubic(2.0), [0.09], ((1, 2)[held],), 4096, SHORT_TONE)
+        assert run.unstable.tolist() == [kicked == 0, kicked == 1]
+        assert np.isinf(run.peak_v[:, kicked]).all() and np.isfinite(run.output).all()
+        assert np.array_equal(run.output[:, held], alone.output[:, 0])
+        assert np.array_equal(run.peak_v[:, held], alone.peak_v[:, 0])
+
+
+def test_unstable_level_is_left_out_of_the_sweep():
+    """The plain loop overloads at 0 dBFS; the peak, DR and swings are those of the sweep without that level."""
+    full = sweep(traditional3(), cubic(0.0), HELD_LEVELS + (0.0,), SHORT_TONE, BAND, seeds=(1, 2), n_points=SHORT)
+    held = sweep(traditional3(), cubic(0.0), HELD_LEVELS, SHORT_TONE, BAND, seeds=(1, 2), n_points=SHORT)
+    assert full.unstable.tolist() == [[False, False]] * 3 + [[True, True]]
+    assert full.swing_v[:, -1].max() > UNSTABLE_FACTOR * 0.9
+    assert math.isnan(full.sndr_db[-1]) and np.array_equal(full.sndr_db[:-1], held.sndr_db)
+    assert (full.peak_db, full.peak_level_dbfs, full.dr_db) == (held.peak_db, held.peak_level_dbfs, held.dr_db)
+    assert math.isfinite(full.dr_db)
+    assert full.largest_swing() == held.largest_swing()
+
+
+def test_largest_swing_skips_an_unstable_level_below_the_peak():
+    settings = plan.Settings(tone_hz=TONE, levels_dbfs=(-20.0, -10.0, -5.0), seeds=(1, 2), points=N)
+    made = Sweep(levels_dbfs=np.array(settings.levels_dbfs), sndr_db=np.array([60.0, math.nan, 80.0]), peak_db=80.0,
+                 peak_level_dbfs=-5.0, dr_db=math.nan, swing_v=np.array([[0.1, 40.0, 0.3], [0.05, math.inf, 0.04]]),
+                 signal=None, noise=None, unstable=np.array([[False, False], [False, True], [False, False]]))
+    assert made.largest_swing() == (0.3, 0.05)
+
+    # with every level stable, the levels up to the peak
+    stable = replace(made, unstable=np.zeros((3, 2), dtype=bool))
+    assert replace(stable, peak_level_dbfs=-20.0).largest_swing() == (0.1, 0.05)
+    assert replace(stable, peak_level_dbfs=-10.0).largest_swing() == (40.0, math.inf)
+    assert replace(made, unstable=None).largest_swing() == (40.0, math.inf)
+
+    lost = replace(made, peak_db=math.nan, peak_level_dbfs=math.nan)
+    assert all(math.isnan(value) for value in lost.largest_swing())

@@ -54,8 +54,7 @@ def _sweep(job):
 
 def _one(job):
     result = _sweep(job)
-    upto = [i for i, level in enumerate(result.levels_dbfs) if level <= result.peak_level_dbfs]
-    swing = tuple(float(result.swing_v[k, upto].max()) for k in range(result.swing_v.shape[0]))
+    swing = result.largest_swing()
     return Run(label=job.label, setting=job.setting, peak_db=float(result.peak_db),
                peak_level_dbfs=float(result.peak_level_dbfs), swing_v=swing, tone_hz=job.tone_hz,
                bar_db=job.bar_db, met=bool(result.peak_db >= job.bar_db),
@@ -95,13 +94,23 @@ def edge_tone(target, settings):
     return tone
 
 
+def sampled_side_v2(block, osr):
+    """The OTA's sampled white noise at its limit, per cycle and a side: the in-band share times the OSR, half
+    of it on each side."""
+    return block.ota_sampled_v2 * osr / 2
+
+
 def noise_models(spec, target, corner_hz):
-    """The noise of both integrators at their limits: kT/C of the least Cs, each OTA at its limit."""
+    """The noise of both integrators at their limits: kT/C of the least Cs, each OTA at its limits (in-band
+    flicker and thermal noise, and its white noise held on Ci)."""
     hot = spec.temperature_hot_k
+    first_block, second_block = spec.integrators
     first = dict(noise_sampling_v2=ktc.sampling_v2(spec.cs_min_f, hot),
                  noise_integrating_v2=ktc.integrating_v2(spec.cs_min_f, hot),
+                 noise_ota_sampled_v2=sampled_side_v2(first_block, target.osr),
                  ota_noise=NoiseSpectrum.flicker_in_band(spec.ota1_noise_v, corner_hz[0], target.bandwidth_hz))
-    second = dict(ota_noise=NoiseSpectrum.flicker_in_band(spec.ota2_noise_v, corner_hz[1], target.bandwidth_hz))
+    second = dict(ota_noise=NoiseSpectrum.flicker_in_band(spec.ota2_noise_v, corner_hz[1], target.bandwidth_hz),
+                  noise_ota_sampled_v2=sampled_side_v2(second_block, target.osr))
     if spec.cs2_min_f > 0:
         second.update(noise_sampling_v2=ktc.sampling_v2(spec.cs2_min_f, hot),
                       noise_integrating_v2=ktc.integrating_v2(spec.cs2_min_f, hot))
@@ -133,9 +142,14 @@ def confirmation_jobs(spec, target, topology, settings, planned, corner_hz, offs
                     loop=_set(planned, 0, noise_sampling_v2=first["noise_sampling_v2"],
                               noise_integrating_v2=first["noise_integrating_v2"]),
                     tone_hz=tone, bar_db=bar, **common))
-    jobs.append(Job("int1_ota_noise", f"{spec.ota1_noise_v * 1e6:.2f} uV in band",
-                    loop=_set(planned, 0, ota_noise=first["ota_noise"]), tone_hz=tone, bar_db=bar, **common))
-    jobs.append(Job("int2_noise", f"kT/C of Cs = {spec.cs2_min_f * 1e15:.0f} fF and OTA {spec.ota2_noise_v * 1e6:.1f} uV",
+    first_block, second_block = spec.integrators
+    jobs.append(Job("int1_ota_noise", f"{spec.ota1_noise_v * 1e6:.2f} uV in band and noise factor "
+                    f"{first_block.noise_factor:.2f}",
+                    loop=_set(planned, 0, ota_noise=first["ota_noise"],
+                              noise_ota_sampled_v2=first["noise_ota_sampled_v2"]),
+                    tone_hz=tone, bar_db=bar, **common))
+    jobs.append(Job("int2_noise", f"kT/C of Cs = {spec.cs2_min_f * 1e15:.0f} fF, OTA {spec.ota2_noise_v * 1e6:.1f} uV "
+                    f"and noise factor {second_block.noise_factor:.2f}",
                     loop=_set(planned, 1, **second), tone_hz=tone, bar_db=bar, **common))
     edge = edge_tone(target, settings)
     jobs.append(Job("planned_edge_tone", f"every block as planned, tone {edge:.0f} Hz", loop=planned, tone_hz=edge,

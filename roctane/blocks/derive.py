@@ -1,7 +1,7 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from roctane.blocks import ktc, specs, switches
+from roctane.blocks import ktc, ota_noise, specs, switches
 from roctane.loop import plan
 from roctane.target import TargetError
 
@@ -19,7 +19,8 @@ class IntegratorSpec:
     cs_f: float
     ci_f: float
     parasitic_f: float
-    load_f: float
+    load_f: float               # integrating phase, the list's total
+    loads: plan.Loads
     branch_gain: float
     dc_gain_db: float
     dc_gain_loop_db: float      # from the zero shift alone
@@ -31,6 +32,13 @@ class IntegratorSpec:
     summing_range_v: tuple      # settled summing node
     kick_v: float
     step_left_v: float          # largest move of the left plate of Cs into the integrating phase
+    wrong_way_v: float          # the output's first move against the largest step, a side
+    excursion_v: float          # largest output plus that move, a side
+    ota_share_v2: float         # the OTA's share of the noise, in band, at this integrator's input
+    ota_in_band_v: float        # of it, flicker and in-band thermal noise, rms
+    ota_sampled_v2: float       # of it, white noise held on Ci each cycle, in band
+    noise_factor: float         # the most that this sampled share allows
+    sampling_basis: str = ""    # what sets the sampling switches
 
 
 @dataclass(frozen=True)
@@ -64,6 +72,7 @@ class Spec:
     timing: specs.Timing
     integrators: tuple
     switches: tuple
+    sharing: specs.Sharing = None   # the next stage's Cs on the first output in its sampling phase
 
 
 def branch_gain(topology, state):
@@ -90,6 +99,7 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
     budget = specs.budget_of(target)
     common_mode = specs.common_mode_of(target)
     loop = plan.planned_loop(target, topology)
+    loads = plan.loads_of(target, topology)
     if len(largest_v) != len(topology.states):
         raise TargetError(f"step one gave {len(largest_v)} integrator outputs for {len(topology.states)} integrators")
     hot = ktc.kelvin(target.temperature_c[1])
@@ -101,7 +111,6 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
     factor = specs.second_stage_factor(target.osr, k1)
     # the second integrator's share is split evenly between its kT/C and its OTA
     cs2_min = ktc.cs_for(noise.second_v2 / 2 / factor, hot, target.osr) if noise.second_v2 > 0 else 0.0
-    ota2 = math.sqrt(noise.second_v2 / 2 / factor)
     amplitude = target.vref_v * 10 ** (noise.peak_level_dbfs / 20)
     jitter = (specs.jitter_limit(noise.jitter_v2, amplitude, target.bandwidth_hz, target.osr)
               if noise.jitter_v2 > 0 else 0.0)
@@ -118,10 +127,16 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
         cs = gain * model.ci_f
         if model.settling is None:
             raise TargetError(f"plan.int{index + 1} has no settling figures")
-        load = model.settling.load_f
+        load = loads[index].total("integrating")
         step = largest_step_v(topology, state, target.vref_v, swings)
         settling = specs.settle(step, cs, model.ci_f, model.parasitic_f, load, budget.phase_s,
                                 budget.settling_error, budget.gm_over_id, budget.switch_share, budget.edge_s)
+
+        # the OTA's share at this integrator's input, split between its sampled white noise and the rest
+        share = noise.ota1_v2 if index == 0 else noise.second_v2 / 2 / factor
+        sampled = budget.sampled_fraction * share
+        noise_factor = (ota_noise.noise_factor_for(sampled, hot, settling.beta, settling.load_effective_f,
+                                                   target.osr) if sampled > 0 else 0.0)
         loop_gain = 20 * math.log10(specs.gain_for_zero_shift(budget.gain_rise_db, target.osr, gain,
                                                               model.parasitic_f / model.ci_f))
         if index == 0:
@@ -139,21 +154,41 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
             basis = "the zero shift"
             summing = (common_mode.ota_input_v, common_mode.ota_input_v)
             left = swings[index - 1]
+        wrong_way, excursion = specs.excursion(left, largest[index], cs, model.ci_f, model.parasitic_f, load,
+                                               settling.gm_s, settling.gm_s / budget.gm_over_id, budget.phase_s,
+                                               budget.edge_s)
         integrators.append(IntegratorSpec(
             name=f"int{index + 1}", cs_f=cs, ci_f=model.ci_f, parasitic_f=model.parasitic_f, load_f=load,
-            branch_gain=gain, dc_gain_db=dc_gain, dc_gain_loop_db=loop_gain, dc_gain_basis=basis,
-            swing_v=swings[index], largest_output_v=largest[index], settling=settling,
+            loads=loads[index], branch_gain=gain, dc_gain_db=dc_gain, dc_gain_loop_db=loop_gain,
+            dc_gain_basis=basis, swing_v=swings[index], largest_output_v=largest[index], settling=settling,
             sampling_switch_ohm=specs.sampling_switch_ohm(cs, budget.phase_s, samp_error),
             summing_range_v=summing, kick_v=specs.kick_v(left, cs, model.ci_f, model.parasitic_f, load),
-            step_left_v=left))
+            step_left_v=left, wrong_way_v=wrong_way, excursion_v=excursion, ota_share_v2=share,
+            ota_in_band_v=math.sqrt(share - sampled), ota_sampled_v2=sampled, noise_factor=noise_factor,
+            sampling_basis=f"one RC of Cs {cs * 1e12:.3g} pF to {samp_error:.2g} in the phase"))
+
+    # the next stage samples an output that its OTA must hold
+    shared = None
+    for index, block in enumerate(integrators[:-1]):
+        if "next_cs_f" not in block.loads.named("sampling"):
+            continue
+        listed = block.loads.named("sampling")
+        following = integrators[index + 1]
+        shared = specs.sharing(block.swing_v, listed["next_cs_f"], block.ci_f, block.parasitic_f,
+                               block.loads.total("sampling") - listed["next_cs_f"], block.settling.gm_s,
+                               block.settling.gm_s / budget.gm_over_id, budget.phase_s, samp_error)
+        integrators[index + 1] = replace(
+            following, sampling_switch_ohm=shared.switch_ohm,
+            sampling_basis=(f"Cs {following.cs_f * 1e12:.3g} pF to {samp_error:.2g} in the phase from the "
+                            f"{block.name} output held by its OTA at {block.settling.gm_s * 1e6:.0f} uS"))
 
     return Spec(budget=budget, common_mode=common_mode, temperature_hot_k=hot, noise=noise, cs_min_f=cs_min,
-                ota1_noise_v=math.sqrt(noise.ota1_v2), second_factor=factor, cs2_min_f=cs2_min,
-                ota2_noise_v=ota2, jitter_tone_hz=target.bandwidth_hz, jitter_amplitude_v=amplitude,
-                jitter_rms_s=jitter, sampling_error=samp_error,
+                ota1_noise_v=integrators[0].ota_in_band_v, second_factor=factor, cs2_min_f=cs2_min,
+                ota2_noise_v=integrators[1].ota_in_band_v, jitter_tone_hz=target.bandwidth_hz,
+                jitter_amplitude_v=amplitude, jitter_rms_s=jitter, sampling_error=samp_error,
                 timing=specs.timing(target.fs_hz, budget.phase_s, budget.edge_s, budget.delay_s),
                 integrators=tuple(integrators),
-                switches=switch_specs(target, common_mode, tuple(integrators)))
+                switches=switch_specs(target, common_mode, tuple(integrators)), sharing=shared)
 
 
 def switch_specs(target, common_mode, integrators):
@@ -169,8 +204,7 @@ def switch_specs(target, common_mode, integrators):
              (("dac_p", "vrefp", target.vrefp_v), ("dac_n", "vrefn", target.vrefn_v))),
             (second, "first integrator outputs", (vcm - first.swing_v, vcm + first.swing_v),
              (("common", "vcm", vcm),))):
-        sampling = (f"half of {spec.sampling_switch_ohm:.0f} Ohm, one RC of Cs {spec.cs_f * 1e12:.3g} pF to "
-                    f"{specs.sampling_error(target.peak_sndr_db):.2g} in the phase")
+        sampling = f"half of {spec.sampling_switch_ohm:.0f} Ohm, {spec.sampling_basis}"
         integrating = f"half of {spec.settling.switch_ohm:.0f} Ohm, a share of the OTA's time constant"
         rows.append(SwitchSpec(f"{spec.name}_input", spec.name, "phi1d", input_node, "tg", input_range,
                                spec.sampling_switch_ohm / 2, sampling))

@@ -1,8 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from roctane.blocks import ktc
-from roctane.loop.models import checked, effective_load, half_circuit_error, time_constants
+from roctane.loop.models import checked, effective_load, half_circuit, half_circuit_error, sharing_error, time_constants
 from roctane.target import TargetError, number, table as target_table
 
 
@@ -12,7 +11,7 @@ class SpecError(ValueError):
 
 BUDGET_KEYS = ("noise_below_peak_db", "ktc_share", "ota1_share", "second_share", "jitter_share", "gain_rise_db",
                "first_ota_dc_gain_db", "settling_error", "phase_s", "edge_s", "delay_s", "swing_margin", "gm_over_id",
-               "switch_share", "loop_tolerance_db")
+               "switch_share", "loop_tolerance_db", "sampled_fraction")
 COMMON_MODE_KEYS = ("input_v", "ota_input_v", "output_v")
 
 
@@ -33,6 +32,7 @@ class Budget:
     gm_over_id: float
     switch_share: float
     loop_tolerance_db: float
+    sampled_fraction: float      # of each OTA's share, for its white noise held on Ci
 
 
 @dataclass(frozen=True)
@@ -67,7 +67,15 @@ def budget_of(target):
         gm_over_id=number(table, "gm_over_id", where, low=2.0, high=30.0),
         switch_share=number(table, "switch_share", where, positive=True, high=1.0),
         loop_tolerance_db=number(table, "loop_tolerance_db", where, positive=True, high=10.0),
+        sampled_fraction=_fraction(table, "sampled_fraction", where),
         **shares)
+
+
+def _fraction(table, key, where):
+    value = number(table, key, where)
+    if not 0 < value < 1:
+        raise TargetError(f"{where}.{key} = {value} must lie between 0 and 1, both excluded")
+    return value
 
 
 def common_mode_of(target):
@@ -206,6 +214,57 @@ def settle(step_v, cs_f, ci_f, parasitic_f, load_f, phase_s, error, gm_over_id, 
     return Settling(step_v=step_v, beta=beta, load_effective_f=load_effective, gm_s=gm,
                     gbw_hz=gm / (2 * math.pi * load_effective), slew_v_per_s=slew, tail_a=2 * slew * load_effective,
                     tau_s=tau, switch_ohm=switch, tau1_s=float(tau1), tau2_s=float(tau2), error=left)
+
+
+def excursion(plate_v, largest_v, cs_f, ci_f, parasitic_f, load_f, gm_s, current_a, phase_s, edge_s):
+    """The wrong-way move of the output at the start of the integrating phase when the far plate of Cs moves by
+    plate_v (a side, common mode included, as for the kick), and the largest output plus that move. The
+    switches are taken as shorts, which bounds the move."""
+    step = checked("plate move", "V", plate_v, positive=True) * cs_f / ci_f
+    _, wrong_way = half_circuit([step], cs_f, ci_f, parasitic_f, load_f, 0.0, gm_s, current_a, phase_s, edge_s)
+    kick = float(wrong_way[0])
+    return kick, checked("largest output", "V", largest_v) + kick
+
+
+@dataclass(frozen=True)
+class Sharing:
+    output_v: float          # the output a side that the next stage samples
+    cs_next_f: float
+    load_f: float            # on the output itself in the sampling phase, the next Cs left out
+    gm_s: float
+    current_a: float
+    error: float             # what the next Cs may miss at the end of the phase
+    single_ohm: float        # both sampling switches of one RC from an ideal source
+    switch_ohm: float        # both sampling switches with the OTA holding the output
+    error_at_single: float   # what the single-RC limit would leave
+    error_at_tenth: float    # at the limit, from a tenth of the output: nearly the same, so a gain error
+
+
+def sharing(output_v, cs_next_f, ci_f, parasitic_f, load_f, gm_s, current_a, phase_s, error):
+    """The largest series resistance of the next stage's sampling switches with which its Cs, switched onto
+    the output held by this OTA, settles to the error in the phase. It is at most the single-RC limit."""
+    single = sampling_switch_ohm(cs_next_f, phase_s, error)
+
+    def left(ohms):
+        return sharing_error(output_v, cs_next_f, ohms, ci_f, parasitic_f, load_f, gm_s, current_a, phase_s)
+
+    at_single = left(single)
+    found = single
+    if at_single > error:
+        low = single / 1e3
+        if left(low) > error:
+            raise SpecError(f"the OTA at {gm_s * 1e6:.1f} uS cannot settle {cs_next_f * 1e12:.3g} pF of the next "
+                            f"stage's Cs to {error:.2g} in {phase_s:.3g} s even through {low:.3g} Ohm")
+        high = single
+        while high / low > 1 + 1e-3:
+            middle = math.sqrt(low * high)
+            if left(middle) > error:
+                high = middle
+            else:
+                low = middle
+        found = low
+    tenth = sharing_error(output_v / 10, cs_next_f, found, ci_f, parasitic_f, load_f, gm_s, current_a, phase_s)
+    return Sharing(output_v, cs_next_f, load_f, gm_s, current_a, error, single, found, at_single, tenth)
 
 
 def sampling_error(peak_sndr_db):

@@ -57,7 +57,7 @@ def step_one(target, topology, settings, planned, jobs):
 
 def step_two(target, topology, settings, planned, corner_hz, sweeps, jobs, work):
     spec = derive.specify(target, topology, sweeps["ideal"].peak_level_dbfs, sweeps["ideal"].peak_db,
-                          plan.level_of_peak_swing(sweeps["planned"], settings))
+                          sweeps["planned"].largest_swing())
     near = tuple(level for level in settings.levels_dbfs if level >= NEAR_PEAK_DBFS)
     search = confirm.run_all(confirm.search_jobs(target, topology, settings, planned,
                                                  near if len(near) >= 3 else settings.levels_dbfs), jobs)
@@ -149,12 +149,17 @@ def summary(target, sweeps, result):
     first, second = spec.integrators
     lines = [f"{target.name}: peak SQNR {sweeps['ideal'].peak_db:.2f} dB at {sweeps['ideal'].peak_level_dbfs:g} dBFS, "
              f"planned peak SNDR {sweeps['planned'].peak_db:.2f} dB at {sweeps['planned'].peak_level_dbfs:g} dBFS",
-             f"  Cs at least {spec.cs_min_f * 1e12:.3f} pF, first OTA at most {spec.ota1_noise_v * 1e6:.2f} uV in band, "
-             f"jitter at most {spec.jitter_rms_s * 1e9:.2f} ns"]
+             f"  Cs at least {spec.cs_min_f * 1e12:.3f} pF, jitter at most {spec.jitter_rms_s * 1e9:.2f} ns"]
     for block in (first, second):
         s = block.settling
         lines.append(f"  {block.name}: DC gain {block.dc_gain_db:.1f} dB, gm {s.gm_s * 1e6:.1f} uS, GBW "
-                     f"{s.gbw_hz / 1e6:.2f} MHz, slew {s.slew_v_per_s / 1e6:.2f} V/us, swing {block.swing_v * 1e3:.0f} mV")
+                     f"{s.gbw_hz / 1e6:.2f} MHz, slew {s.slew_v_per_s / 1e6:.2f} V/us, swing {block.swing_v * 1e3:.0f} mV, "
+                     f"excursion {block.excursion_v * 1e3:.0f} mV, load {block.load_f * 1e12:.3f} pF")
+        lines.append(f"    OTA noise factor at most {block.noise_factor:.2f}, flicker and in-band thermal at most "
+                     f"{block.ota_in_band_v * 1e6:.2f} uV at its input")
+    if spec.sharing is not None:
+        lines.append(f"  phi1: the next Cs on the first output needs its sampling switches at most "
+                     f"{spec.sharing.switch_ohm:.0f} Ohm in series (one RC alone: {spec.sharing.single_ohm:.0f} Ohm)")
     lines.append(f"  gap {spec.timing.gap_s * 1e9:.2f} ns, decision {spec.timing.decision_s * 1e9:.2f} ns, "
                  f"offset {result.offset_v * 1e3:g} mV, hysteresis {result.hysteresis_v * 1e3:g} mV")
     for row in result.switches:

@@ -86,6 +86,7 @@ class Integrator:
     injection_mismatch: float = quantity("1", default=0.0)                       # relative sigma between sides
     noise_sampling_v2: float = quantity("V^2", default=0.0)    # a side, input-referred, sampling phase
     noise_integrating_v2: float = quantity("V^2", default=0.0)  # a side, input-referred, integrating phase
+    noise_ota_sampled_v2: float = quantity("V^2", default=0.0)  # a side, input-referred, OTA white noise held on Ci
     ota_noise: object = None          # NoiseSpectrum, differential and input-referred
     settling: object = None           # Settling
 
@@ -144,12 +145,17 @@ def pair_current(summing_v, gm, current):
 
 
 def half_circuit_error(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, edge=1e-9):
-    """Fraction of each output step (a side) still missing at the end of the phase, from the time response of
-    the integrating phase: the far plate of Cs ramps over one edge, through the switches into the summing
-    node (Cp to ground), Ci to the output (CL to ground), and a pair of gm that gives at most +/- current.
-    The summing-node kick couples through Ci, so the output first moves the wrong way before it slews; the
-    unit residues of 3.19 miss that. The OTA's DC gain is taken as infinite, so the end value is Cs/Ci times
-    the plate's move."""
+    """Fraction of each output step (a side) still missing at the end of the phase (half_circuit)."""
+    return half_circuit(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, edge)[0]
+
+
+def half_circuit(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, edge=1e-9):
+    """Time response of the integrating phase for each output step (a side): the far plate of Cs ramps over
+    one edge, through the switches into the summing node (Cp to ground), Ci to the output (CL to ground), and
+    a pair of gm that gives at most +/- current. Returns the fraction of each step still missing at the end of
+    the phase and the largest move of the output against the step (V). The summing-node kick couples through
+    Ci, so the output first moves the wrong way before it slews; the unit residues of 3.19 miss that. The
+    OTA's DC gain is taken as infinite, so the end value is Cs/Ci times the plate's move."""
     steps = np.atleast_1d(np.asarray(steps_v, dtype=float))
     if not np.all(np.isfinite(steps)) or np.any(steps < 0):
         raise ParameterError("half_circuit_error: steps (V) must be finite and not negative")
@@ -180,6 +186,7 @@ def half_circuit_error(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, ed
         return np.stack(((flow / cs,) if through_switch else ()) + moves)
 
     state = np.zeros((3 if through_switch else 2, steps.size))
+    lowest = np.zeros(steps.size)
     # the ramp and the hold as two runs of whole steps, so no step straddles the ramp's corner
     for ramping, start, span, limit in ((True, 0.0, edge, min(edge / 20, tau_fast / 4)),
                                         (False, edge, phase - edge, min(tau_fast / 4, phase / 300))):
@@ -192,10 +199,57 @@ def half_circuit_error(steps_v, cs, ci, cp, cl, r_switch, gm, current, phase, ed
             k3 = rates(t + dt / 2, state + dt / 2 * k2, ramping)
             k4 = rates(t + dt, state + dt * k3, ramping)
             state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            np.minimum(lowest, state[-1], out=lowest)
     out = state[-1]
     with np.errstate(invalid="ignore", divide="ignore"):
         error = np.where(steps > 0, (steps - out) / np.where(steps > 0, steps, 1.0), 0.0)
-    return error
+    return error, -lowest
+
+
+def sharing_error(output_v, cs_next, r_switch, ci, cp, cl, gm, current, phase):
+    """Fraction of the output (a side) that the next stage's Cs still misses at the end of its sampling phase.
+    Cs starts empty and is switched onto the output through its sampling switches (r_switch in series, its
+    other plate on a fixed level) while the OTA holds the output through Ci, with the summing node floating
+    on Cp and CL on the output. The output dips by the shared charge, and the pair (gm, at most +/- current)
+    pulls it back."""
+    output_v = checked("output", "V", output_v, positive=True)
+    cs_next, ci = checked("next Cs", "F", cs_next, positive=True), checked("ci", "F", ci, positive=True)
+    cp, cl = checked("cp", "F", cp), checked("cl", "F", cl)
+    r_switch = checked("r_switch", "Ohm", r_switch, positive=True)
+    gm = checked("gm", "S", gm, positive=True)
+    current = checked("current", "A", current, positive=True, infinite=True)
+    phase = checked("phase", "s", phase, positive=True)
+    # summing node and output as one capacitance matrix, Cs behind its switch
+    inverse = np.linalg.inv(np.array([[cp + ci, -ci], [-ci, cl + ci]]))
+    b, d = float(inverse[0, 1]), float(inverse[1, 1])
+    hold = (cl * (ci + cp) + ci * cp) / (ci * gm)
+    dt = min(hold, r_switch * cs_next) / 8
+
+    overdrive = math.inf if math.isinf(current) else 2 * current / gm
+
+    def rates(summing, output, sampled):
+        flow = (output - sampled) / r_switch
+        if math.isinf(overdrive):
+            pulled = -gm * summing
+        else:
+            # pair_current on floats, which keeps this loop fast
+            y = min(max(2 * summing / overdrive, -math.sqrt(2)), math.sqrt(2))
+            pulled = -current * y * math.sqrt(1 - y * y / 4)
+        net = pulled - flow
+        return b * net, d * net, flow / cs_next
+
+    count = max(1, math.ceil(phase / dt))
+    dt = phase / count
+    s, o, q = 0.0, output_v, 0.0
+    for _ in range(count):
+        a1, b1, c1 = rates(s, o, q)
+        a2, b2, c2 = rates(s + dt / 2 * a1, o + dt / 2 * b1, q + dt / 2 * c1)
+        a3, b3, c3 = rates(s + dt / 2 * a2, o + dt / 2 * b2, q + dt / 2 * c2)
+        a4, b4, c4 = rates(s + dt * a3, o + dt * b3, q + dt * c3)
+        s += dt / 6 * (a1 + 2 * a2 + 2 * a3 + a4)
+        o += dt / 6 * (b1 + 2 * b2 + 2 * b3 + b4)
+        q += dt / 6 * (c1 + 2 * c2 + 2 * c3 + c4)
+    return (output_v - q) / output_v
 
 
 def effective_load(cs_f, ci_f, parasitic_f, load_f):

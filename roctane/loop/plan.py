@@ -1,18 +1,34 @@
 from dataclasses import dataclass
 
-from roctane.blocks import ktc
+from roctane.blocks import ktc, ota_noise
 from roctane.loop import spectrum
 from roctane.loop.models import (Integrator, Loop, NoiseSpectrum, Quantizer, Settling, Switch, charge_injection,
                                  distortion_coefficients, effective_load)
 from roctane.loop.topology import TOPOLOGIES, feedforward2
 from roctane.target import TargetError, number
 
-INTEGRATOR_KEYS = ("ci_f", "dc_gain_db", "parasitic_f", "gm_s", "load_f", "switch_ohm", "phase_s", "tail_a",
-                   "swing_v", "hd2", "hd3", "hd_amplitude_v", "ota_noise_uv", "ota_corner_hz", "switch_w_m",
-                   "switch_l_m", "injection_mismatch")
+INTEGRATOR_KEYS = ("ci_f", "dc_gain_db", "parasitic_f", "gm_s", "load", "switch_ohm", "phase_s", "tail_a",
+                   "swing_v", "hd2", "hd3", "hd_amplitude_v", "ota_noise_uv", "ota_corner_hz", "noise_factor",
+                   "switch_w_m", "switch_l_m", "injection_mismatch")
+LOAD_KEYS = ("cmfb_f", "feedforward_f", "ota_output_f", "wiring_f")   # each OTA output, F
+PHASES = ("integrating", "sampling")
+LOAD_MOST_F = 100e-12
 PLAN_KEYS = ("temperature_c", "jitter_rms_s", "cap_mismatch", "input_cm_v", "out_cm_error_v", "comparator_offset_v",
              "comparator_hysteresis_v", "mobility_m2_per_vs", "cox_f_per_m2", "gate_on_v", "threshold_v", "fall_s",
              "int1", "int2")
+
+
+@dataclass(frozen=True)
+class Loads:
+    """The capacitors on each output of one OTA besides Ci, by name, in each phase of its integrator."""
+    integrating: tuple       # (name, F)
+    sampling: tuple
+
+    def total(self, phase):
+        return sum(value for _, value in getattr(self, phase))
+
+    def named(self, phase):
+        return dict(getattr(self, phase))
 
 
 @dataclass(frozen=True)
@@ -68,6 +84,52 @@ def _known(table, keys, where):
             raise TargetError(f"{where}.{key} is not a known field")
 
 
+def loads_of(target, topology):
+    """The load lists of every integrator, [plan.intN.load.integrating] and [plan.intN.load.sampling]. The
+    next stage's Cs counts only where `next_cs = true` says that the next integrator samples in that phase."""
+    plan = target.plan
+    if not isinstance(plan, dict) or not plan:
+        raise TargetError("plan is missing")
+    gains = [sum(branch.gain for branch in topology.branches_into(state)) for state in topology.states]
+    result = []
+    for index in range(len(topology.states)):
+        name = f"int{index + 1}"
+        table = plan.get(name)
+        if not isinstance(table, dict):
+            raise TargetError(f"plan.{name} is missing")
+        load = table.get("load")
+        if not isinstance(load, dict):
+            raise TargetError(f"plan.{name}.load is missing")
+        for key in load:
+            if key not in PHASES:
+                raise TargetError(f"plan.{name}.load.{key} is not a phase; the phases are {', '.join(PHASES)}")
+        phases = []
+        for phase in PHASES:
+            where = f"plan.{name}.load.{phase}"
+            listed = load.get(phase)
+            if not isinstance(listed, dict):
+                raise TargetError(f"{where} is missing")
+            for key in listed:
+                if key not in LOAD_KEYS and key != "next_cs":
+                    raise TargetError(f"{where}.{key} is not a known capacitor; the list holds "
+                                      f"{', '.join(LOAD_KEYS)} and next_cs")
+            entries = [(key, float(number(listed, key, where, low=0.0, high=LOAD_MOST_F))) for key in LOAD_KEYS]
+            connected = listed.get("next_cs", False)
+            if not isinstance(connected, bool):
+                raise TargetError(f"{where}.next_cs must be true or false, not {connected!r}")
+            if connected:
+                if index + 1 >= len(topology.states):
+                    raise TargetError(f"{where}.next_cs: {name} has no next stage")
+                following = plan.get(f"int{index + 2}")
+                if not isinstance(following, dict):
+                    raise TargetError(f"plan.int{index + 2} is missing")
+                ci_next = number(following, "ci_f", f"plan.int{index + 2}", positive=True)
+                entries.append(("next_cs_f", float(gains[index + 1] * ci_next)))
+            phases.append(tuple(entries))
+        result.append(Loads(*phases))
+    return tuple(result)
+
+
 def planned_loop(target, topology):
     """Circuit models of the planned blocks, from the [plan] tables of the target."""
     plan = target.plan
@@ -75,6 +137,7 @@ def planned_loop(target, topology):
         raise TargetError("plan is missing")
     _known(plan, PLAN_KEYS, "plan")
     temperature = number(plan, "temperature_c", "plan", low=-273.15, high=200.0) + 273.15
+    loads = loads_of(target, topology)
     integrators = []
     for index, state in enumerate(topology.states):
         where = f"plan.int{index + 1}"
@@ -88,6 +151,12 @@ def planned_loop(target, topology):
 
         ci = get("ci_f", positive=True)
         cs = sum(branch.gain for branch in topology.branches_into(state)) * ci
+        parasitic = get("parasitic_f", low=0.0)
+        load = loads[index].total("integrating")
+        gm = get("gm_s", positive=True)
+        beta = ci / (ci + cs + parasitic)
+        sampled = ota_noise.sampled_v2(get("noise_factor", positive=True), gm, temperature, beta,
+                                       effective_load(cs, ci, parasitic, load))
         switch = Switch(width_m=get("switch_w_m", positive=True), length_m=get("switch_l_m", positive=True),
                         mobility_m2_per_vs=number(plan, "mobility_m2_per_vs", "plan", positive=True),
                         cox_f_per_m2=number(plan, "cox_f_per_m2", "plan", positive=True),
@@ -100,9 +169,8 @@ def planned_loop(target, topology):
         integrators.append(Integrator(
             ci_f=ci,
             dc_gain=10 ** (get("dc_gain_db", positive=True) / 20),
-            parasitic_f=get("parasitic_f", low=0.0),
-            slew_v_per_s=slew_of(get("tail_a", positive=True), cs, ci, get("parasitic_f", low=0.0),
-                                 get("load_f", low=0.0)),
+            parasitic_f=parasitic,
+            slew_v_per_s=slew_of(get("tail_a", positive=True), cs, ci, parasitic, load),
             swing_v=get("swing_v", positive=True),
             distortion=distortion_coefficients(get("hd2", low=0.0), get("hd3", low=0.0), 0.0, 0.0,
                                                get("hd_amplitude_v", positive=True)),
@@ -110,9 +178,10 @@ def planned_loop(target, topology):
             injection_mismatch=get("injection_mismatch", low=0.0),
             noise_sampling_v2=ktc.sampling_v2(cs, temperature),
             noise_integrating_v2=ktc.integrating_v2(cs, temperature),
+            noise_ota_sampled_v2=sampled / 2,
             ota_noise=ota,
-            settling=Settling(gm_s=get("gm_s", positive=True), load_f=get("load_f", low=0.0),
-                              switch_ohm=get("switch_ohm", low=0.0), phase_s=get("phase_s", positive=True)),
+            settling=Settling(gm_s=gm, load_f=load, switch_ohm=get("switch_ohm", low=0.0),
+                              phase_s=get("phase_s", positive=True)),
         ))
     return Loop(fs_hz=target.fs_hz, vref_v=target.vref_v,
                 jitter_rms_s=number(plan, "jitter_rms_s", "plan", low=0.0),
@@ -134,12 +203,6 @@ def ideal_loop(target, topology):
                 integrators=tuple(Integrator() for _ in topology.states))
 
 
-def level_of_peak_swing(sweep, settings):
-    """Largest output of each integrator a side over the levels up to the peak."""
-    upto = [i for i, level in enumerate(settings.levels_dbfs) if level <= sweep.peak_level_dbfs]
-    return tuple(float(sweep.swing_v[k, upto].max()) for k in range(sweep.swing_v.shape[0]))
-
-
 def record_text(command, target, topology, settings, runs):
     lines = [f"# generated by `{command}`; do not edit", "",
              f'target = "{target.name}"', f'topology = "{topology.name}"',
@@ -147,13 +210,16 @@ def record_text(command, target, topology, settings, runs):
              f"seeds = [{', '.join(map(str, settings.seeds))}]", ""]
     for label, figure in (("ideal", "sqnr"), ("planned", "sndr")):
         sweep = runs[label]
-        swing = level_of_peak_swing(sweep, settings)
+        swing = sweep.largest_swing()
         lines += [f"[{label}]",
                   f"peak_{figure}_db = {sweep.peak_db:.2f}",
                   f"peak_level_dbfs = {sweep.peak_level_dbfs:g}",
                   f"swing_v = [{', '.join(f'{value:.4f}' for value in swing)}]   # a side, up to the peak level"]
         if sweep.dr_db == sweep.dr_db:
             lines.append(f"dr_db = {sweep.dr_db:.2f}")
+        unstable = sweep.levels_dbfs[sweep.unstable.any(axis=1)] if sweep.unstable is not None else []
+        if len(unstable):
+            lines.append(f"unstable_dbfs = [{', '.join(f'{level:g}' for level in unstable)}]")
         lines += [f"levels_dbfs = [{', '.join(f'{level:g}' for level in sweep.levels_dbfs)}]",
                   f"{figure}_db = [{', '.join(f'{value:.2f}' for value in sweep.sndr_db)}]", ""]
     return "\n".join(lines)

@@ -8,22 +8,41 @@ from roctane.loop.models import Loop, ParameterError, leak, settling_table, shap
 
 BLOCK = 4096
 HALF = np.array([[0.5], [-0.5]])   # differential to the two sides
+UNSTABLE_FACTOR = 10               # of vref, on an integrator a side
 
 
 @dataclass(frozen=True)
 class Simulation:
     output: np.ndarray        # DAC level each cycle, V differential, (samples, lanes)
-    peak_v: np.ndarray        # largest |output| of each integrator a side, (integrators, lanes)
+    peak_v: np.ndarray        # largest |output| of each integrator a side, (integrators, lanes); inf once overflowed
     lane_level: np.ndarray
     lane_seed: np.ndarray
+    unstable: np.ndarray      # bool, (lanes,)
 
 
 @dataclass(frozen=True)
 class Sweep(spectrum.Sweep):
-    dr_db: float              # nan where the sweep holds no small level
-    swing_v: np.ndarray       # largest a side of each integrator over the seeds, (integrators, levels)
+    dr_db: float              # nan where the sweep holds no small stable level
+    swing_v: np.ndarray       # largest a side of each integrator over the seeds, (integrators, levels), all levels
     signal: np.ndarray
     noise: np.ndarray
+    unstable: np.ndarray = None   # bool, (levels, seeds); None for a sweep made without the marks
+
+    def largest_swing(self):
+        """Largest output a side of each integrator over the stable levels up to the peak level, as a tuple of
+        floats; nan for every integrator when no stable level lies at or below the peak."""
+        counted = np.asarray(self.levels_dbfs) <= self.peak_level_dbfs
+        if self.unstable is not None:
+            counted &= ~np.asarray(self.unstable).any(axis=1)
+        if not counted.any():
+            return (math.nan,) * self.swing_v.shape[0]
+        return tuple(float(value) for value in self.swing_v[:, counted].max(axis=1))
+
+
+def unstable_lanes(peak_v, vref_v):
+    """True for each lane (column) in which an integrator passed UNSTABLE_FACTOR vref a side or went inf or nan."""
+    # nan fails every comparison, so an overflowed lane is caught by the same test
+    return ~np.all(np.asarray(peak_v, dtype=float) <= UNSTABLE_FACTOR * vref_v, axis=0)
 
 
 def _stages(topology):
@@ -62,7 +81,8 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
 
     added_v is a record (V, differential) added to the input of every lane, of shape (samples,) or
     (samples, seeds). Integrators are stored in their update order, so that each stage is a slice. Lanes
-    are held as (levels, seeds), so that what a seed fixes broadcasts over the levels without a copy.
+    are held as (levels, seeds), so that what a seed fixes broadcasts over the levels without a copy. A lane
+    whose integrator passes UNSTABLE_FACTOR vref a side, or overflows, comes back marked unstable.
     """
     amplitudes = np.asarray(amplitudes_v, dtype=float)
     seeds = tuple(seeds)
@@ -114,7 +134,8 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
             factor[p] *= table[1][-1] / table[0][-1]
         else:
             tables[p] = table
-        noise_sigma[p] = math.sqrt(model.noise_sampling_v2 + model.noise_integrating_v2) * gain_total[p] * factor[p]
+        noise_sigma[p] = math.sqrt(model.noise_sampling_v2 + model.noise_integrating_v2
+                                   + model.noise_ota_sampled_v2) * gain_total[p] * factor[p]
 
     plans = []
     for part in _stages(topology):
@@ -154,7 +175,9 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
             (-swing, swing) if np.isfinite(swing).any() else None,
         ))
 
-    cm_sources = (loop.input_cm_v != 0 or loop.out_cm_error_v != 0 or mismatch > 0
+    # The two sides draw their kT/C noise apart. Without the CMFB its common part would wander off on the
+    # later integrators, far past the bound that marks a lane unstable, while the difference stays right.
+    cm_sources = (loop.input_cm_v != 0 or loop.out_cm_error_v != 0 or mismatch > 0 or bool(np.any(noise_sigma > 0))
                   or any(plan[5] is not None or plan[6] is not None for plan in plans))
 
     # JITTER, OTA NOISE AND START, fixed by each seed
@@ -205,94 +228,108 @@ def simulate(topology, loop, amplitudes_v, seeds=(1, 2, 3, 4), n_points=2 ** 17,
     out_cm = loop.out_cm_error_v
     sigma = noise_sigma.reshape(1, n, 1, 1, 1)
 
-    for first in range(0, n_points, BLOCK):
-        last = min(first + BLOCK, n_points)
-        length = last - first
-        # INPUT BLOCK
-        angle = 2 * np.pi * tone_hz * (times[first:last, None] + jitter[first:last])            # (block, seeds)
-        u = amplitudes[None, :, None] * np.sin(angle)[:, None, :]                              # (block, levels, seeds)
-        if added_v is not None:
-            u += added_v[first:last]
-        u_sides = HALF.reshape(1, 2, 1, 1) * u[:, None] + loop.input_cm_v                      # (block, 2, levels, seeds)
-        noise = None
-        if has_noise:
-            noise = np.stack([stream.standard_normal((length, n, 2)) for stream in streams], axis=-1)[..., None, :]
-            noise *= sigma                                                                      # (block, n, 2, 1, seeds)
-            if has_ota:
-                noise[:, :, 0, 0] += 0.5 * ota[first:last]
-                noise[:, :, 1, 0] -= 0.5 * ota[first:last]
-            if injected:
-                noise = noise + np.zeros((1, 1, 1, n_levels, 1))
-                for part, injection in injected:
-                    noise[:, part] += injection
+    # A diverging lane may overflow to inf and nan part way through a block. That stays in its own lane and
+    # ends up in its peak, which marks it unstable, so the warnings are silenced rather than checked each cycle.
+    with np.errstate(over="ignore", invalid="ignore"):
+        for first in range(0, n_points, BLOCK):
+            last = min(first + BLOCK, n_points)
+            length = last - first
+            # INPUT BLOCK
+            angle = 2 * np.pi * tone_hz * (times[first:last, None] + jitter[first:last])      # (block, seeds)
+            u = amplitudes[None, :, None] * np.sin(angle)[:, None, :]                        # (block, levels, seeds)
+            if added_v is not None:
+                u += added_v[first:last]
+            u_sides = HALF.reshape(1, 2, 1, 1) * u[:, None] + loop.input_cm_v                # (block, 2, levels, seeds)
+            noise = None
+            if has_noise:
+                noise = np.stack([stream.standard_normal((length, n, 2)) for stream in streams], axis=-1)[..., None, :]
+                noise *= sigma                                                                # (block, n, 2, 1, seeds)
+                if has_ota:
+                    noise[:, :, 0, 0] += 0.5 * ota[first:last]
+                    noise[:, :, 1, 0] -= 0.5 * ota[first:last]
+                if injected:
+                    noise = noise + np.zeros((1, 1, 1, n_levels, 1))
+                    for part, injection in injected:
+                        noise[:, part] += injection
 
-        for t in range(length):
-            # DECISION at the end of the sampling phase; v_sides still hold the last decision
-            signals[0] = u_sides[t]
-            y = np.dot(decision, decided)
-            if offset:
-                y -= offset
-            if levels == 2:
-                v = np.copysign(vref, y)
-            else:
-                if half_hysteresis:
-                    y += half_hysteresis * np.sign(v - y)
-                v = np.clip(np.rint((y + vref) / step), 0, levels - 1) * step - vref
-            output[first + t] = v
-            np.multiply(HALF, v, out=v_sides)
-
-            # INTEGRATING PHASE, stage by stage
-            for part, matrix, gains, belongs, poles, distortion, injection, settle, clip in plans:
-                moved = np.dot(matrix, flat).reshape(-1, 2, n_levels, n_seeds)
-                if gains is not None:
-                    moved *= gains
-                    if belongs is not None:
-                        moved = np.dot(belongs, moved.reshape(belongs.shape[1], -1)).reshape(-1, 2, n_levels, n_seeds)
-                if noise is not None:
-                    moved += noise[t, part]
-                if distortion is not None:
-                    # equation 3.14 on the integrator's input, Horner from the highest term
-                    poly = distortion[-1] * moved
-                    for coefficient in distortion[-2::-1]:
-                        if coefficient is not None:
-                            poly += coefficient
-                        poly *= moved
-                    poly *= moved
-                    moved += poly
-                if injection is not None:
-                    moved += injection
-                if settle is not None:
-                    for row, steps, settled in settle:
-                        step = moved[row]
-                        moved[row] = np.copysign(np.interp(np.abs(step), steps, settled), step)
-                target = new[part]
-                if poles is not None:
-                    np.multiply(poles, old[part], out=target)
-                    target += moved
+            for t in range(length):
+                # DECISION at the end of the sampling phase; v_sides still hold the last decision
+                signals[0] = u_sides[t]
+                y = np.dot(decision, decided)
+                if offset:
+                    y -= offset
+                if levels == 2:
+                    v = np.copysign(vref, y)
                 else:
-                    np.add(old[part], moved, out=target)
-                if cm_sources:
-                    # the CMFB returns each side to the common mode it holds
-                    half = target[:, 0] - target[:, 1]
-                    half *= 0.5
-                    np.add(half, out_cm, out=target[:, 0])
-                    np.subtract(out_cm, half, out=target[:, 1])
-                if clip is not None:
-                    np.maximum(target, clip[0], out=target)
-                    np.minimum(target, clip[1], out=target)
-            history[t] = new
-            old[:] = new
-        np.maximum(peak, np.abs(history[:length]).max(axis=0), out=peak)
+                    if half_hysteresis:
+                        y += half_hysteresis * np.sign(v - y)
+                    v = np.clip(np.rint((y + vref) / step), 0, levels - 1) * step - vref
+                output[first + t] = v
+                np.multiply(HALF, v, out=v_sides)
+
+                # INTEGRATING PHASE, stage by stage
+                for part, matrix, gains, belongs, poles, distortion, injection, settle, clip in plans:
+                    moved = np.dot(matrix, flat).reshape(-1, 2, n_levels, n_seeds)
+                    if gains is not None:
+                        moved *= gains
+                        if belongs is not None:
+                            moved = np.dot(belongs, moved.reshape(belongs.shape[1], -1))
+                            moved = moved.reshape(-1, 2, n_levels, n_seeds)
+                    if noise is not None:
+                        moved += noise[t, part]
+                    if distortion is not None:
+                        # equation 3.14 on the integrator's input, Horner from the highest term
+                        poly = distortion[-1] * moved
+                        for coefficient in distortion[-2::-1]:
+                            if coefficient is not None:
+                                poly += coefficient
+                            poly *= moved
+                        poly *= moved
+                        moved += poly
+                    if injection is not None:
+                        moved += injection
+                    if settle is not None:
+                        for row, steps, settled in settle:
+                            step = moved[row]
+                            moved[row] = np.copysign(np.interp(np.abs(step), steps, settled), step)
+                    target = new[part]
+                    if poles is not None:
+                        np.multiply(poles, old[part], out=target)
+                        target += moved
+                    else:
+                        np.add(old[part], moved, out=target)
+                    if cm_sources:
+                        # the CMFB returns each side to the common mode it holds
+                        half = target[:, 0] - target[:, 1]
+                        half *= 0.5
+                        np.add(half, out_cm, out=target[:, 0])
+                        np.subtract(out_cm, half, out=target[:, 1])
+                    if clip is not None:
+                        np.maximum(target, clip[0], out=target)
+                        np.minimum(target, clip[1], out=target)
+                history[t] = new
+                old[:] = new
+            np.maximum(peak, np.abs(history[:length]).max(axis=0), out=peak)
 
     inverse = np.argsort(order)
-    return Simulation(output=output, peak_v=peak.max(axis=1).reshape(n, lanes)[inverse],
+    peak_v = peak.max(axis=1).reshape(n, lanes)[inverse]
+    unstable = unstable_lanes(peak_v, vref)
+    if unstable.any():
+        # a multi-bit decision on a nan state is nan; mid-scale keeps the record measurable
+        peak_v[np.isnan(peak_v)] = np.inf
+        output[np.isnan(output)] = 0.0
+    return Simulation(output=output, peak_v=peak_v,
                       lane_level=np.repeat(np.arange(n_levels), n_seeds),
-                      lane_seed=np.tile(np.arange(n_seeds), n_levels))
+                      lane_seed=np.tile(np.arange(n_seeds), n_levels), unstable=unstable)
 
 
 def sweep(topology, loop, levels_dbfs, tone_hz, bandwidth_hz, seeds=(1, 2, 3, 4), n_points=2 ** 17,
           small_dbfs=-40.0):
-    """SNDR at every level, averaged over the seeds, its peak, the dynamic range and the swings."""
+    """SNDR at every level, averaged over the seeds, its peak, the dynamic range and the swings.
+
+    A level with an unstable lane in any seed reads nan and is left out of the peak, the dynamic range and
+    largest_swing(); with no stable level the peak, its level and the dynamic range are nan.
+    """
     levels = np.asarray(levels_dbfs, dtype=float)
     amplitudes = loop.vref_v * 10 ** (levels / 20)
     run = simulate(topology, loop, amplitudes, seeds, n_points, tone_hz)
@@ -300,9 +337,20 @@ def sweep(topology, loop, levels_dbfs, tone_hz, bandwidth_hz, seeds=(1, 2, 3, 4)
     shape = (levels.size, len(seeds))
     signal = np.asarray(measured.signal).reshape(shape)
     noise = np.asarray(measured.noise).reshape(shape)
-    curve = spectrum.peak_sndr(levels, signal, noise)
+    unstable = run.unstable.reshape(shape)
+    stable = ~unstable.any(axis=1)
+
+    # stable levels only
+    sndr = np.full(levels.size, math.nan)
+    peak_db = peak_level = math.nan
+    if stable.any():
+        curve = spectrum.peak_sndr(levels[stable], signal[stable], noise[stable])
+        sndr[stable] = curve.sndr_db
+        peak_db, peak_level = curve.peak_db, curve.peak_level_dbfs
     full_scale = spectrum.full_scale_power(loop.vref_v)
-    dr = spectrum.dynamic_range_db(levels, noise, full_scale, small_dbfs) if levels.min() <= small_dbfs else math.nan
+    small = stable & (levels <= small_dbfs)
+    dr = spectrum.dynamic_range_db(levels[stable], noise[stable], full_scale, small_dbfs) if small.any() else math.nan
+
     swing = run.peak_v.reshape(topology.order, *shape).max(axis=2)
-    return Sweep(levels_dbfs=levels, sndr_db=curve.sndr_db, peak_db=curve.peak_db,
-                 peak_level_dbfs=curve.peak_level_dbfs, dr_db=dr, swing_v=swing, signal=signal, noise=noise)
+    return Sweep(levels_dbfs=levels, sndr_db=sndr, peak_db=peak_db, peak_level_dbfs=peak_level, dr_db=dr,
+                 swing_v=swing, signal=signal, noise=noise, unstable=unstable)

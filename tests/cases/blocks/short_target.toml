@@ -40,6 +40,7 @@ swing_margin = 0.2
 gm_over_id = 15.0               # input pair, links the slew rate to gm
 switch_share = 0.25             # integrating-path switches against the OTA's time constant
 loop_tolerance_db = 1.0         # peak SNDR a comparator error may cost
+sampled_fraction = 0.5          # of each OTA's share, for its white noise held on Ci
 
 [common_mode]
 input_v = [0.75, 1.0]           # inp, inn
@@ -65,7 +66,6 @@ ci_f = 6.4e-12
 dc_gain_db = 60.0
 parasitic_f = 0.5e-12
 gm_s = 380e-6                   # step two's settling limit with margin
-load_f = 2.2e-12
 switch_ohm = 2.2e3
 phase_s = 180e-9
 tail_a = 52e-6                  # input pair; half of it slews each side
@@ -75,16 +75,29 @@ hd3 = 1e-4                      # assumed, at hd_amplitude_v
 hd_amplitude_v = 0.2
 ota_noise_uv = 10.0             # in band, differential, input-referred
 ota_corner_hz = 2e4
+noise_factor = 2.0              # OTA white noise over the pair's 16kT/(3 gm)
 switch_w_m = 2e-6
 switch_l_m = 0.15e-6
 injection_mismatch = 0.1
+
+[plan.int1.load.integrating]    # each OTA output besides Ci, F
+cmfb_f = 0.102e-12              # 7 x 7 um cap_mim_m3_1 to vcmfb: 2 fF/um2 on (W + 0.15)(L + 0.15) at tt
+feedforward_f = 0.08e-12        # x1's 8 units of 10 fF in the passive sum (2 / k1 of 25)
+ota_output_f = 0.07e-12         # drains: ota_dc unity gain at 1 and 2 pF a side, less the CMFB capacitor
+wiring_f = 0.1e-12              # three times the 31 fF that extraction gives each output inside ota_fc
+
+[plan.int1.load.sampling]
+cmfb_f = 0.155e-12              # with the 5 x 5 um refresh capacitor, on the outputs in this phase
+feedforward_f = 0.08e-12
+ota_output_f = 0.07e-12
+wiring_f = 0.1e-12
+next_cs = true                  # the second integrator samples the first output in phi1
 
 [plan.int2]
 ci_f = 2e-12
 dc_gain_db = 60.0
 parasitic_f = 0.25e-12
 gm_s = 140e-6
-load_f = 1.2e-12
 switch_ohm = 4e3
 phase_s = 180e-9
 tail_a = 20e-6
@@ -94,6 +107,19 @@ hd3 = 1e-4                      # assumed, at hd_amplitude_v
 hd_amplitude_v = 0.2
 ota_noise_uv = 20.0
 ota_corner_hz = 2e4
+noise_factor = 2.0
 switch_w_m = 1e-6
 switch_l_m = 0.15e-6
 injection_mismatch = 0.1
+
+[plan.int2.load.integrating]
+cmfb_f = 0.102e-12
+feedforward_f = 0.16e-12        # x2's 16 units of 10 fF (1 / (k1 k2) of 25)
+ota_output_f = 0.07e-12
+wiring_f = 0.1e-12
+
+[plan.int2.load.sampling]
+cmfb_f = 0.155e-12
+feedforward_f = 0.16e-12
+ota_output_f = 0.07e-12
+wiring_f = 0.1e-12

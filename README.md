@@ -62,8 +62,9 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 | `make gds` | `build/gds/CELL.gds` from `layout/cells/CELL.py`, sizes read from the cell's netlist |
 | `make gain-check` | `ota_fc` DC gain three ways at tt, 27 C, 1.8 V: ac, slow transient, operating-point formula |
 | `make extracted-check` | `ota_dc` on the schematic and on the extracted cell (`signoff extract`) at tt, 27 C, 1.8 V, failing where the DC figures differ (doc/ota_fc.md) |
+| `make noise-check` | the first OTA's white noise held on Ci by .noise at tt, 125 C, 1.8 V, against step two's formula (doc/blocks.md) |
 | `make signoff` | `signoff run signoff/sdm2.toml` alone |
-| `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR and swings, written to `design/sdm2/loop.toml` |
+| `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR, swings and unstable levels, written to `design/sdm2/loop.toml`; fails when the planned peak misses the target's |
 | `make blocks` | `roctane blocks design/sdm2/target.toml`: steps one and two, written to `design/sdm2/loop.toml`, `blocks.toml` and `report.md` (about 2 minutes on 6 cores) |
 | `make loop-speed` | samples per second per core of the proving loop, ideal and with every planned error on |
 | `make loop-study` | the studies of doc/loop_study.md into `build/loop/` |

@@ -63,6 +63,7 @@ peak, the dynamic range and the largest output of each integrator a side.
 | harmonic distortion | `distortion` (1/V to 1/V^4) | equation 3.14 on each side's input step; `distortion_coefficients()` gives a0 to a3 from measured HD2 to HD5 (3.15 to 3.18) |
 | charge injection | `injection_v` (V, a side), `injection_mismatch` | added to each side every cycle; `charge_injection()` solves 3.22 to 3.25 for a given switch |
 | kT/C noise | `noise_sampling_v2`, `noise_integrating_v2` (V^2, a side) | two white terms, one for each phase, referred to the integrator's input; `ktc()` gives kT/C |
+| sampled OTA noise | `noise_ota_sampled_v2` (V^2, a side) | the OTA's white noise that the integrating phase leaves on Ci, a white term each cycle referred to the integrator's input; `roctane.blocks.ota_noise.sampled_v2()` gives it from the noise factor, beta and the effective load (doc/blocks.md) |
 | OTA noise | `ota_noise`, a `NoiseSpectrum` (V^2/Hz) | differential and input-referred, white or given at frequencies; a record with that one-sided density is synthesised over the whole run, so flicker noise lands in band with its density |
 | clock jitter | `jitter_rms_s` (s) | the input is sampled at n Ts plus a normal draw of the given rms |
 | capacitor mismatch | `cap_mismatch` (relative sigma) | every branch capacitor and integrating capacitor of each side is drawn once a seed, which upsets each branch gain and the balance of the sides |
@@ -102,6 +103,19 @@ charge. We use the forms below.
 - The normalised charge-injection equation 3.25 was checked against a direct integration of the two capacitors
   and the closing channel in physical units (`tests/test_loop_models.py`).
 
+## Lanes that blow up
+
+A lane whose integrator passes ten times the DAC level on a side, or overflows, is marked unstable
+(`UNSTABLE_FACTOR` in `roctane/loop/simulate.py`). The mark comes from the peak that each block of 4096
+cycles already keeps, so it costs nothing a cycle, and an overflow stays in its own lane. A level with an
+unstable lane in any seed reads nan and is left out of the peak, the dynamic range and the swings that step
+two takes, and a sweep with no stable level has no peak. The paper's Figure 1 loop (`traditional3`) with a
+cubic term of 10 /V^2 diverges at every level and is marked so
+(`test_strong_cubic_term_throws_the_figure_one_loop_out`). An integrator with a `swing_v` clip never passes
+the bound, so a planned loop that clips and diverges is not marked. It reads as a low SNDR, which the
+target's `peak_sndr_db` catches (the same Figure 1 loop clipped at 0.6 V read -6.8 dB in the review of this
+change, doc/design_review.rst, R4-5).
+
 ## Measurement
 
 `spectrum.py` defines each figure once.
@@ -119,20 +133,24 @@ charge. We use the forms below.
 ## Target and planned blocks
 
 `roctane loop design/sdm2/target.toml` runs the proving loop twice, with ideal blocks and with the planned
-blocks of the target's [plan] tables, prints peak SQNR, peak SNDR, dynamic range and the largest integrator
-outputs, and writes `design/sdm2/loop.toml`. Step two (doc/blocks.md) holds these planned figures against
-the limits it derives, and the first integrator's Ci, OTA noise and phi2 switches were changed to meet them.
+blocks of the target's [plan] tables, prints peak SQNR, peak SNDR, dynamic range, the largest integrator
+outputs and any unstable levels, and writes `design/sdm2/loop.toml`. It exits 1 when the planned peak SNDR
+misses the target's `peak_sndr_db`, as it does for a `ci_f` of 6.4 written in farads. Step
+two (doc/blocks.md) holds these planned figures against the limits it derives. The figures below are the
+target's, and the limits are those of `design/sdm2/report.md` by `make blocks`.
 
 | Figure | First integrator | Second integrator | Source |
 |---|---|---|---|
-| Ci, Cs | 6.4 pF, 1.6 pF | 2 pF, 0.5 pF | k = 0.25; Cs above the 1.48 pF that step two derives from kT/C |
+| Ci, Cs | 8 pF, 2 pF | 2 pF, 0.5 pF | k = 0.25; Cs above the 1.80 pF that step two derives from kT/C |
 | OTA DC gain | 60 dB | 60 dB | the specification's limit for the first OTA |
-| gm, load, summing node | 380 uS, 2.2 pF, 0.5 pF | 140 uS, 1.2 pF, 0.25 pF | step two's settling limits (322 uS and 113 uS) with margin; `ota_fc` as drawn has 283 uS (doc/ota_fc.md), which step three must raise |
-| switch resistance in phi2 | 2.2 kOhm | 4 kOhm | two switches in series, below step two's 2.43 kOhm and 10.6 kOhm |
-| input-pair tail | 52 uA | 20 uA | half of it slews each side into the effective load: 6.9 V/us and 5.7 V/us; step two's limits are 43 uA and 15 uA |
+| gm, summing node | 380 uS, 0.5 pF | 140 uS, 0.25 pF | step two's settling limits (257 uS and 68 uS) with margin |
+| load besides Ci | 0.352 pF integrating, 0.905 pF sampling | 0.432 pF, 0.485 pF | listed capacitor by capacitor (doc/blocks.md) |
+| switch resistance in phi2 | 1.4 kOhm | 4 kOhm | two switches in series, below step two's 1.44 kOhm and 9.9 kOhm |
+| input-pair tail | 52 uA | 20 uA | half of it slews each side into the effective load; step two's limits are 34 uA and 9 uA |
 | swing a side | 0.3 V | 0.3 V | budget at ss, -40 C, 1.62 V |
 | HD3 at 0.2 V | -80 dB | -80 dB | assumed; HD2 cancels between the sides |
-| in-band OTA noise | 10 uV, 20 kHz corner | 20 uV | below step two's 10.76 uV and 47.4 uV |
+| in-band OTA noise | 8.5 uV, 20 kHz corner | 20 uV | below step two's 9.50 uV and 36.8 uV |
+| OTA noise factor | 2.5 | 2.5 | below step two's 3.11 and 21.1; the sampled white noise of each integrating phase |
 | kT/C | both phases at 125 C | both phases at 125 C | the noise budget |
 | charge injection | 2/0.15 um switch | 1/0.15 um switch | equations 3.22 to 3.25 with the plan's mobility, Cox and gate drive, 10 % mismatch between sides |
 | jitter, mismatch | 1 ns rms, 0.1 % | | assumed |

@@ -43,7 +43,7 @@ The gain is positive from `inp - inn` to `outp - outn`.
 ## Hand calculation
 
 The numbers below are at tt, 27 C, 1.8 V on the schematic, with the operating point (gm and gds of one half)
-of the run that `make gain-check` makes. Every run of ours loads the kit's ngspice set-up (see "Schematic
+of the run that `make gain-check` makes, unless a paragraph names another run. Every run of ours loads the kit's ngspice set-up (see "Schematic
 against the extracted cell" below).
 
 Current. The folding sinks carry 42.3 uA each, not the 40 uA of the 8:1 ratio. Their reference `MB1` is drawn
@@ -59,17 +59,33 @@ device, 1/(3.07 uS + 4.73 uS) = 128 kOhm. The NMOS cascode (gm + gmb = 472 uS, g
 (1 + 201) x 128 k + 0.42 M = 26.2 MOhm. The PMOS side is (1 + 164) x 318 k + 0.41 M = 52.5 MOhm. In parallel
 that is 17.5 MOhm, and the gain is 305 uS x 17.5 MOhm = 5330, or 74.5 dB.
 
-Closed-loop time constant. In the integrating phase the first integrator has Ci = 4 pF and Cs = 1 pF, and the
-summing node carries about 0.5 pF (input pair gate and switches). The feedback factor is
-4 / (4 + 1 + 0.5) = 0.73. The load is the series Ci with Cs + Cp (1.1 pF), the next stage's sampling capacitor
-and the CMFB capacitors, about 2.2 pF with the OTA's own drain capacitance. A 20 ns time constant needs
-gm = 2.2 pF / (0.73 x 20 ns) = 151 uS, a GBW of 10.9 MHz into 2.2 pF. The input device gives 305 uS, so
-tau = 9.9 ns. `ota_dc` loads each output with 2 pF and prints a unity-gain frequency of 22.1 MHz, which is
-305 uS over 2.19 pF.
+Closed-loop time constant. The design record (`design/sdm2/blocks.toml`, written by `make blocks`) plans the
+first integrator with Ci = 8 pF, Cs = 2 pF and Cp = 0.5 pF, and lists 0.352 pF on each output besides Ci in the
+integrating phase (CMFB capacitor, feedforward sum, the OTA's own drains and wiring). The feedback factor is
+8 / (8 + 2 + 0.5) = 0.762 and the effective load is 0.352 + 8 x 2.5 / 10.5 = 2.257 pF. With the input device's
+305 uS, tau = 2.257 pF / (0.762 x 305 uS) = 9.7 ns. At 125 C the pair gives 256 uS (the operating point that
+`python3 -m roctane.blocks.ota_noise_check` prints at tt, 125 C, 1.8 V), and tau = 11.6 ns.
 
-Slew rate. The tail current into the load, 45 uA / 2.2 pF = 20 V/us. The largest single step of the first
-integrator with k1 = 0.25 is 0.45 V differential, 0.225 V a side, which slews in 11 ns. Slewing plus
-6.9 time constants (0.1 %) is under 90 ns of the 180 ns phase.
+Slew rate. The pair steers the whole 45.4 uA tail to one side on a large step. The folding sinks carry only
+42.3 uA, so on that side the cascode cuts off and the output is pulled up by its top source alone, 19.6 uA,
+while the other output moves down with 42.3 - 19.6 = 22.7 uA (design review finding 25). The slower side gives
+19.6 uA / 2.257 pF = 8.7 V/us.
+
+Settling. The largest step is 0.225 V a side. At the start of phi2 the far plate of Cs moves 0.9 V a side in
+the 1 ns edge, faster than the OTA answers. The summing node takes 0.9 x 2 / (2 + 0.5 + 8 x 0.352 / 8.352) =
+0.63 V of it, and Ci passes 8 / 8.352 of that to the output, so the output first moves 0.61 V the wrong way
+(0.60 V in the record's time response for this differential step). It then slews back with the pair fully steered until the summing
+node comes within the pair's linear range, about 0.1 V, which is 0.14 V at the output. That is 0.83 - 0.14 =
+0.69 V at 8.7 V/us, or 79 ns. Linear settling from 0.14 V to 0.1 % of the step takes ln(0.14 / 0.225e-3) = 6.4
+time constants, 62 ns at 27 C and 74 ns at 125 C. With the edge that is about 142 ns at 27 C and 154 ns at
+125 C of the 180 ns phase. The record's time response (`roctane.loop.models.half_circuit`, 19.6 uA a side,
+switches at the record's 1443 Ohm in series) leaves 1.4e-4 of the step with 305 uS and 4.1e-4 with 256 uS.
+
+This calculation and the model leave out that the output cannot follow the wrong-way move. At an input
+common mode of 0.75 V the plate moves 1.05 V on one side, and the record's excursion is 0.93 V from 0.9 V
+(0.70 V against the step on top of the largest output of 0.23 V), past both rails, so the output branch leaves
+saturation and clips first. `int1_settle` must run that step at transistor level
+(`roctane:review4:wrong_way_step`).
 
 Swing. At 1.62 V and an output of 1.2 V the two PMOS devices share 0.42 V, and at 0.6 V the two NMOS devices
 share 0.6 V. The bias diodes put the fold nodes near 0.35 V and the top-source drains about 0.25 V below `vdd`.
@@ -80,8 +96,14 @@ Noise. Flicker noise of the folding sinks dominates. Referred to the input, a si
 (gm_sink / gm_in)^2 times its own gate noise, which for a fixed W/L and current falls as 1/L^2, so the sinks
 have L = 8 um; the top sources follow the same rule at L = 4 um. `ota_dc` prints the in-band (10 Hz to 10 kHz)
 input noise from `.noise` as `noise_uv`: 8.4 uV at tt, 125 C, 1.62 V on the schematic
-(`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process tt --temp 125 --vdd 1.62`), against the 12 uV
-that the noise budget gives the first OTA.
+(`python3 -m roctane.bench.deck build/tb/ota_dc.spice --process tt --temp 125 --vdd 1.62`), against the 9.50 uV
+that the design record now leaves the first OTA for flicker and in-band thermal noise.
+
+The OTA's white noise is also held on Ci once a cycle (doc/blocks.md). `python3 -m
+roctane.blocks.ota_noise_check` measures an input-referred density of 28.09 nV/rtHz at 1 MHz at tt, 125 C,
+1.8 V, against 10.7 nV/rtHz for 16kT/(3 gm) of the pair alone at 256 uS. The noise factor is 6.9, because the
+folding sinks and top sources carry more gm than the pair. The record allows 3.11, so step three must size
+those devices at a low gm/ID.
 
 ## Cross-check of the gain
 

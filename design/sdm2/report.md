@@ -9,41 +9,76 @@ The peak of the ideal loop is 84.92 dB at -4 dBFS, where the input carries 0.161
 | Share | In band (V^2) | Below the peak input (dB) | Limit it sets |
 |---|---|---|---|
 | quantization | 5.188e-10 | 84.92 | step one |
-| kT/C of the first integrator, 0.4 | 1.157e-10 | 91.44 | Cs at least 1.484 pF at 125 C |
-| first OTA, 0.4 | 1.157e-10 | 91.44 | 10.76 uV rms in band |
-| second integrator, 0.05 | 1.447e-11 | 100.47 | Cs2 at least 76 fF, OTA 47.4 uV |
+| kT/C of the first integrator, 0.33 | 9.548e-11 | 92.28 | Cs at least 1.799 pF at 125 C |
+| first OTA, 0.52 | 1.505e-10 | 90.30 | noise factor 3.11, 9.50 uV rms in band |
+| second integrator, 0.05 | 1.447e-11 | 100.47 | Cs2 at least 76 fF, OTA noise factor 21.14 and 36.8 uV |
 | jitter, 0.05 | 1.447e-11 | 100.47 | 1.71 ns rms |
 | total allowed | 8.081e-10 | 83.00 | |
 
+Each OTA's share is split. A fraction of 0.4 goes to its white noise held on Ci at the end of each integrating phase, and the rest to its flicker and in-band thermal noise, which the loop injects with its spectrum.
+
+| OTA | Share at its input (V^2) | Sampled white noise (V^2) | Noise factor at most | Flicker and in-band thermal, rms |
+|---|---|---|---|---|
+| int1 | 1.505e-10 | 6.018e-11 | 3.11 | 9.50 uV |
+| int2 | 2.251e-09 | 9.006e-10 | 21.14 | 36.75 uV |
+
+In the integrating phase the summing node follows the OTA's input-referred white density S up to the closed loop's bandwidth, so Cs's plate on the virtual-ground switch carries S beta gm / (4 C_eff) over all frequencies. When that switch opens, the summing node keeps Cs times that noise, and an input u moves Cs u, so the noise refers to the integrator's input one to one. It is held once a cycle, so it is white over the Nyquist band and 1/OSR of it falls in band. With S = n 16kT / (3 gm), where n is the OTA's noise factor (1 for the input pair alone, more with the folding sinks and top sources), gm drops out:
+
+    in band = (4/3) n kT beta / C_eff / OSR
+
+The table takes kT at 125 C and beta and C_eff of the integrating phase below, with the load listed capacitor by capacitor. The function is roctane/blocks/ota_noise.py, and the loop adds the term as white noise once a cycle.
+
 - kT/C is kept as two terms of kT/Cs a side, one for the sampling phase and one for the integrating phase (roctane/blocks/ktc.py), so both phases and both sides give 4kT/(Cs OSR) in band. tests/test_blocks_ktc.py holds the terms against ngspice .noise after the kit's own channel-noise factor. Without it the kit's on switch gives 0.874 of kT/C, which is listed as roctane:step2:ktc_noise_kit (doc/blocks.md).
-- Noise at the second integrator's input reaches the modulator input through the inverse of the first integrator, k1 z^-1/(1 - z^-1). For white noise that keeps 0.00321 of its own in-band power, so the second integrator's limits are loose. Its share is split evenly between its kT/C and its OTA, and the OTA limit assumes white noise.
+- Noise at the second integrator's input reaches the modulator input through the inverse of the first integrator, k1 z^-1/(1 - z^-1). For white noise that keeps 0.00321 of its own in-band power, so the second integrator's limits are loose. Its share is split evenly between its kT/C and its OTA, and the OTA's part is split as the first OTA's is.
 - Jitter is held at the band edge (10000 Hz) with the peak input (0.568 V), where a sampling-time error costs most.
 
 ## Integrators
 
 | Figure | int1 | int2 | Basis |
 |---|---|---|---|
-| Cs, planned | 1.600 pF | 0.500 pF | branch gain times the planned Ci |
-| Ci, planned | 6.400 pF | 2.000 pF | target [plan] |
+| Cs, planned | 2.000 pF | 0.500 pF | branch gain times the planned Ci |
+| Ci, planned | 8.000 pF | 2.000 pF | target [plan] |
 | Cp, planned | 0.500 pF | 0.250 pF | target [plan], summing node |
-| CL, planned | 2.200 pF | 1.200 pF | target [plan], output besides Ci |
+| CL, integrating phase | 0.352 pF | 0.432 pF | each output besides Ci, the list below |
+| CL, sampling phase | 0.905 pF | 0.485 pF | the same in the other phase |
 | DC gain | 60.0 dB | 38.6 dB | the leak may raise in-band quantization noise by 0.1 dB a zero; the first OTA also carries the specification's 60 dB row |
-| largest output a side | 231.3 mV | 181.9 mV | step one, planned blocks, up to the peak |
-| output swing a side | 277.5 mV | 218.3 mV | largest output plus 20 % |
+| largest output a side | 231.4 mV | 172.0 mV | step one, planned blocks, up to the peak |
+| output swing a side | 277.7 mV | 206.4 mV | largest output plus 20 % |
 | largest step a side | 225.0 mV | 69.4 mV | full-scale input against the opposite DAC; int2 takes int1 at its swing |
-| feedback factor | 0.753 | 0.727 | Ci / (Ci + Cs + Cp) |
-| effective load | 3.781 pF | 1.745 pF | CL + Ci in series with Cs + Cp |
-| gm | 322.5 uS | 113.2 uS | least that settles to 0.001 in 180 ns, from the time response of the half circuit (the kick through Ci, slewing and both poles of A.9) |
-| GBW | 13.57 MHz | 10.32 MHz | gm / (2 pi effective load) |
-| slew rate a side | 5.69 V/us | 4.32 V/us | half the tail into the load, tail from gm at gm/ID 15 |
-| tail current | 43.0 uA | 15.1 uA | 2 gm / (gm/ID) |
-| time constants of A.9 | 17.5 ns, 1.98 ns | 23.3 ns, 3.22 ns | with the switches at their limit |
-| integrating-path switches | 2.43 kOhm | 10.60 kOhm | 0.25 of the OTA's time constant, in series |
-| sampling-path switches | 11.60 kOhm | 37.11 kOhm | one RC to 6.1e-05 (half an LSB at the target's SNDR) in the phase, in series |
+| feedback factor | 0.762 | 0.727 | Ci / (Ci + Cs + Cp) |
+| effective load | 2.257 pF | 0.977 pF | CL + Ci in series with Cs + Cp |
+| gm | 256.6 uS | 67.9 uS | least that settles to 0.001 in 180 ns, from the time response of the half circuit (the kick through Ci, slewing and both poles of A.9) |
+| GBW | 18.09 MHz | 11.06 MHz | gm / (2 pi effective load) |
+| slew rate a side | 7.58 V/us | 4.63 V/us | half the tail into the load, tail from gm at gm/ID 15. That gm/ID stands for the pair here only: at 125 C it reaches about 12, so step three takes gm/ID from the tables at each corner |
+| tail current | 34.2 uA | 9.1 uA | 2 gm / (gm/ID). Each folding sink must carry more than the whole tail, with margin, because a sink below it starves one side while the pair slews |
+| time constants of A.9 | 13.7 ns, 0.72 ns | 22.3 ns, 2.40 ns | with the switches at their limit |
+| integrating-path switches | 1.44 kOhm | 9.89 kOhm | 0.25 of the OTA's time constant, in series |
+| sampling-path switches | 9.28 kOhm | 32.07 kOhm | to 6.1e-05 (half an LSB at the target's SNDR) in the phase, in series: one RC from the input, or Cs on an output that its OTA holds (below) |
 | summing node | 0.35 to 0.60 V | 0.45 to 0.45 V | vcmi plus the reference common mode minus the input's |
-| first phi2 kick | 450 mV | 93 mV | largest left-plate move on Cs against Cp and Ci in series with CL |
+| first phi2 kick | 740 mV | 126 mV | largest left-plate move on Cs against Cp and Ci in series with CL |
+| output's wrong-way move a side | 702 mV | 100 mV | the output against the largest step at the start of phi2, from the same time response at the gm limit, switches as shorts |
+| largest excursion a side | 933 mV | 272 mV | largest output plus that move; step three checks the OTA's output branch over it |
 
 The slew rate and gm are one pair on the trade-off that gm/ID sets. Step three may move along it and checks its own pair with the same settling model.
+
+## Loads
+
+The target lists the capacitors on each OTA output besides Ci, for each phase of its integrator. The next stage's Cs counts only in the phase in which the next integrator samples. The integrating-phase total is the CL of the settling and noise figures above.
+
+| Capacitor | int1 integrating | int1 sampling | int2 integrating | int2 sampling |
+|---|---|---|---|---|
+| cmfb | 0.102 pF | 0.155 pF | 0.102 pF | 0.155 pF |
+| feedforward | 0.080 pF | 0.080 pF | 0.160 pF | 0.160 pF |
+| ota_output | 0.070 pF | 0.070 pF | 0.070 pF | 0.070 pF |
+| wiring | 0.100 pF | 0.100 pF | 0.100 pF | 0.100 pF |
+| next_cs |  | 0.500 pF |  |  |
+| total | 0.352 pF | 0.905 pF | 0.432 pF | 0.485 pF |
+
+## The first output in phi1
+
+The second integrator samples the first output in phi1, so its Cs (0.5 pF, charged to the common mode in phi2) is switched onto an output that the first OTA holds through Ci. The output dips by the shared charge and the OTA pulls it back while Cs charges through its sampling switches. From the first integrator's swing (278 mV a side), with 0.405 pF on the output besides Ci and the OTA at its gm limit (256.6 uS, 17.1 uA a side), Cs must reach the output to 6.1e-05 in the phase. The single-RC limit of 37.11 kOhm in series would leave 0.00019. The charge sharing needs the sampling switches at most 32.07 kOhm in series, which is the second integrator's sampling limit below.
+
+From a tenth of the swing the same switches leave 6.087e-05, against 6.118e-05 from the swing, so the error is a gain error of the second integrator's branch rather than distortion. The loop would take far more of it than half an LSB. The limit keeps the half-LSB rule of the other sampling switches by choice.
 
 ## Clock and comparator
 
@@ -51,7 +86,7 @@ The slew rate and gm are one pair on the trade-off that gm/ID sets. Step three m
 |---|---|---|
 | non-overlap gap | at most 12.31 ns | half a period less the 180 ns phase, the 2 ns delay of phi2d and one 1 ns edge |
 | comparator decision time | at most 13.31 ns | from phi1 falling, valid one edge before phi2d rises, where the DAC switches close |
-| comparator offset | at most 50 mV | largest on the grid that costs at most 1 dB of peak SNDR and keeps both integrators in their swing |
+| comparator offset | at most 20 mV | largest on the grid that costs at most 1 dB of peak SNDR and keeps both integrators in their swing |
 | comparator hysteresis | at most 5 mV | the same |
 | clock jitter | at most 1.71 ns rms | noise budget |
 
@@ -59,23 +94,23 @@ The loop has no model of the decision time, so that limit stands on the timing a
 
 | Search run | Peak SNDR (dB) | at (dBFS) | Largest outputs a side (mV) |
 |---|---|---|---|
-| search_planned | 83.93 | -3 | 231, 182 |
-| offset@0.001 | 84.02 | -3 | 231, 177 |
-| offset@0.002 | 84.21 | -3 | 231, 171 |
-| offset@0.005 | 83.93 | -3 | 231, 182 |
-| offset@0.01 | 83.85 | -3 | 230, 182 |
-| offset@0.02 | 83.98 | -4 | 231, 156 |
-| offset@0.05 | 83.83 | -4 | 230, 181 |
-| offset@0.1 | 83.79 | -4 | 245, 222 |
-| offset@0.2 | 84.28 | -3 | 300, 300 |
-| hysteresis@0.001 | 83.89 | -3 | 230, 183 |
-| hysteresis@0.002 | 83.93 | -3 | 231, 182 |
-| hysteresis@0.005 | 83.75 | -3 | 242, 189 |
-| hysteresis@0.01 | 82.14 | -3 | 255, 204 |
-| hysteresis@0.02 | 79.19 | -3 | 283, 235 |
-| hysteresis@0.05 | 69.41 | -4 | 300, 291 |
-| hysteresis@0.1 | 49.26 | -3 | 300, 300 |
-| hysteresis@0.2 | 37.66 | -1 | 300, 300 |
+| search_planned | 84.06 | -3 | 231, 172 |
+| offset@0.001 | 83.81 | -3 | 231, 178 |
+| offset@0.002 | 83.54 | -5 | 231, 127 |
+| offset@0.005 | 84.06 | -3 | 231, 172 |
+| offset@0.01 | 83.74 | -3 | 231, 189 |
+| offset@0.02 | 83.75 | -4 | 231, 164 |
+| offset@0.05 | 83.67 | -4 | 230, 182 |
+| offset@0.1 | 83.41 | -3 | 245, 257 |
+| offset@0.2 | 83.99 | -4 | 300, 300 |
+| hysteresis@0.001 | 83.81 | -3 | 229, 178 |
+| hysteresis@0.002 | 84.06 | -3 | 231, 172 |
+| hysteresis@0.005 | 83.30 | -3 | 236, 199 |
+| hysteresis@0.01 | 82.04 | -3 | 256, 212 |
+| hysteresis@0.02 | 79.34 | -2 | 282, 300 |
+| hysteresis@0.05 | 69.83 | -4 | 300, 285 |
+| hysteresis@0.1 | 49.37 | -3 | 300, 300 |
+| hysteresis@0.2 | 37.48 | -1 | 300, 300 |
 
 ## Switches
 
@@ -83,20 +118,20 @@ Each switch is swept over its node range at every corner point of the target (tt
 
 | Switch | Phase | Node | Devices | Range (V) | Limit | Worst | at | At the reference size |
 |---|---|---|---|---|---|---|---|---|
-| int1_input | phi1d | inp, inn | nfet_01v8_lvt 2.66/0.15 with pfet_01v8_lvt 5.32/0.35 | 0.30 to 1.45 | 5.80 kOhm | 5.70 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.80 kOhm |
-| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.512/0.15 | 0.40 to 0.50 | 5.80 kOhm | 5.78 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
-| int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 3.27/0.15 with pfet_01v8_lvt 6.53/0.35 | 1.30 to 1.40 | 1.22 kOhm | 1.19 kOhm | ss, 1.62 V, 125 C, 1.30 V | 4.26 kOhm |
-| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 1.88/0.15 with pfet_01v8_lvt 3.77/0.35 | 0.40 to 0.50 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.46 kOhm |
-| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 2.46/0.15 | 0.35 to 0.60 | 1.22 kOhm | 1.20 kOhm | ss, 1.62 V, 125 C, 0.60 V | 3.41 kOhm |
-| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 0.923/0.15 with pfet_01v8_lvt 1.85/0.35 | 0.62 to 1.18 | 18.55 kOhm | 18.11 kOhm | ss, 1.62 V, -40 C, 0.84 V | 16.69 kOhm |
-| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.42/0.15 | 0.40 to 0.50 | 18.55 kOhm | 7.57 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
-| int2_common | phi2d | vcm | nfet_01v8_lvt 2.87/0.15 with pfet_01v8_lvt 5.74/0.35 | 0.85 to 0.95 | 5.30 kOhm | 5.26 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.27 kOhm |
-| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.55/0.15 | 0.40 to 0.50 | 5.30 kOhm | 5.25 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
+| int1_input | phi1d | inp, inn | nfet_01v8_lvt 3.3/0.15 with pfet_01v8_lvt 6.6/0.35 | 0.30 to 1.45 | 4.64 kOhm | 4.41 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.80 kOhm |
+| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.614/0.15 | 0.40 to 0.50 | 4.64 kOhm | 4.56 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
+| int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 5.49/0.15 with pfet_01v8_lvt 11/0.35 | 1.30 to 1.40 | 722 Ohm | 704 Ohm | ss, 1.62 V, 125 C, 1.30 V | 4.26 kOhm |
+| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 3.05/0.15 with pfet_01v8_lvt 6.11/0.35 | 0.40 to 0.50 | 722 Ohm | 714 Ohm | ss, 1.62 V, 125 C, 0.50 V | 2.46 kOhm |
+| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 3.95/0.15 | 0.35 to 0.60 | 722 Ohm | 714 Ohm | ss, 1.62 V, 125 C, 0.60 V | 3.41 kOhm |
+| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 1.07/0.15 with pfet_01v8_lvt 2.14/0.35 | 0.62 to 1.18 | 16.03 kOhm | 15.46 kOhm | ss, 1.62 V, -40 C, 0.84 V | 16.69 kOhm |
+| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.42/0.15 | 0.40 to 0.50 | 16.03 kOhm | 7.57 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
+| int2_common | phi2d | vcm | nfet_01v8_lvt 3.12/0.15 with pfet_01v8_lvt 6.23/0.35 | 0.85 to 0.95 | 4.95 kOhm | 4.77 kOhm | ss, 1.62 V, -40 C, 0.85 V | 16.27 kOhm |
+| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.582/0.15 | 0.40 to 0.50 | 4.95 kOhm | 4.88 kOhm | ss, 1.62 V, 125 C, 0.50 V | 2.54 kOhm |
 
 The virtual-ground switches also pass the first phi2 kick. Over the kicked range they reach, at the widths above:
 
-- int1_virtual_ground: -0.10 to 1.05 V, worst 26.6 MOhm at ss, 1.62 V, -40 C, 1.05 V.
-- int2_virtual_ground: 0.36 to 0.54 V, worst 5.89 kOhm at ss, 1.62 V, 125 C, 0.54 V.
+- int1_virtual_ground: -0.39 to 1.34 V, worst open Ohm at tt, 1.62 V, -40 C, 1.24 V.
+- int2_virtual_ground: 0.32 to 0.58 V, worst 6.06 kOhm at ss, 1.62 V, 125 C, 0.58 V.
 
 The limit holds over the settled range only. While the node is kicked the switch conducts through its lower terminal, so a static sweep over the kick overstates its resistance (design review of step two, finding S4); the integrator's settling testbench checks the kick at transistor level. A kicked range that starts below 0 V is swept from 0 V. Such a kick takes the summing node below vss, which that testbench must show at the corner where it is worst (the second review's case 2).
 
@@ -106,21 +141,21 @@ Each specification is run in the loop with that block at its limit and every oth
 
 | Run | Setting | Peak SNDR (dB) | at (dBFS) | Bar (dB) | Met |
 |---|---|---|---|---|---|
-| planned | every block as planned | 83.93 | -3 | 80 | yes |
-| int1_dc_gain | DC gain 60.0 dB | 83.93 | -3 | 80 | yes |
-| int1_settling | gm 322.5 uS, slew 5.69 V/us, switches 2433 Ohm | 83.81 | -4 | 80 | yes |
-| int1_swing | clipped at 278 mV a side | 83.93 | -3 | 80 | yes |
-| int2_dc_gain | DC gain 38.6 dB | 84.04 | -4 | 80 | yes |
-| int2_settling | gm 113.2 uS, slew 4.32 V/us, switches 10604 Ohm | 83.85 | -3 | 80 | yes |
-| int2_swing | clipped at 218 mV a side | 83.93 | -3 | 80 | yes |
-| int1_ktc | kT/C of Cs = 1.48 pF at 125 C | 84.00 | -4 | 80 | yes |
-| int1_ota_noise | 10.76 uV in band | 83.85 | -4 | 80 | yes |
-| int2_noise | kT/C of Cs = 76 fF and OTA 47.4 uV | 84.13 | -3 | 80 | yes |
-| planned_edge_tone | every block as planned, tone 9004 Hz | 84.43 | -2 | 80 | yes |
-| jitter | 1.71 ns rms, tone 9004 Hz | 84.19 | -2 | 80 | yes |
-| comparator_offset | 50 mV | 83.83 | -4 | 80 | yes |
-| comparator_hysteresis | 5 mV | 83.75 | -3 | 80 | yes |
-| noise_budget | ideal blocks, every noise source at its limit | 83.53 | -4 | 83 | yes |
+| planned | every block as planned | 84.06 | -3 | 80 | yes |
+| int1_dc_gain | DC gain 60.0 dB | 84.06 | -3 | 80 | yes |
+| int1_settling | gm 256.6 uS, slew 7.58 V/us, switches 1443 Ohm | 83.29 | -4 | 80 | yes |
+| int1_swing | clipped at 278 mV a side | 84.06 | -3 | 80 | yes |
+| int2_dc_gain | DC gain 38.6 dB | 84.08 | -3 | 80 | yes |
+| int2_settling | gm 67.9 uS, slew 4.63 V/us, switches 9891 Ohm | 83.93 | -4 | 80 | yes |
+| int2_swing | clipped at 206 mV a side | 84.06 | -3 | 80 | yes |
+| int1_ktc | kT/C of Cs = 1.8 pF at 125 C | 83.61 | -3 | 80 | yes |
+| int1_ota_noise | 9.50 uV in band and noise factor 3.11 | 83.66 | -4 | 80 | yes |
+| int2_noise | kT/C of Cs = 76 fF, OTA 36.8 uV and noise factor 21.14 | 83.81 | -3 | 80 | yes |
+| planned_edge_tone | every block as planned, tone 9004 Hz | 84.29 | -3 | 80 | yes |
+| jitter | 1.71 ns rms, tone 9004 Hz | 84.51 | -3 | 80 | yes |
+| comparator_offset | 20 mV | 83.75 | -4 | 80 | yes |
+| comparator_hysteresis | 5 mV | 83.30 | -3 | 80 | yes |
+| noise_budget | ideal blocks, every noise source at its limit | 83.29 | -4 | 83 | yes |
 
 ## Planned figures against the limits
 
@@ -129,27 +164,29 @@ The target's [plan] holds the figures that step one's planned run uses.
 | Figure | Planned | Limit | Met |
 |---|---|---|---|
 | int1 DC gain | 60 dB | at least 60 dB | yes |
-| int1 gm | 380 uS | at least 322.5 uS | yes |
-| int1 tail current | 52 uA | at least 43 uA | yes |
-| int1 slew rate a side | 6.876 V/us | at least 5.685 V/us | yes |
-| int1 swing a side | 0.3 V | at least 0.2775 V | yes |
-| int1 integrating-path switches | 2200 Ohm | at most 2433 Ohm | yes |
+| int1 gm | 380 uS | at least 256.6 uS | yes |
+| int1 tail current | 52 uA | at least 34.21 uA | yes |
+| int1 slew rate a side | 11.52 V/us | at least 7.579 V/us | yes |
+| int1 swing a side | 0.3 V | at least 0.2777 V | yes |
+| int1 integrating-path switches | 1400 Ohm | at most 1443 Ohm | yes |
 | int2 DC gain | 60 dB | at least 38.57 dB | yes |
-| int2 gm | 140 uS | at least 113.2 uS | yes |
-| int2 tail current | 20 uA | at least 15.09 uA | yes |
-| int2 slew rate a side | 5.729 V/us | at least 4.322 V/us | yes |
-| int2 swing a side | 0.3 V | at least 0.2183 V | yes |
-| int2 integrating-path switches | 4000 Ohm | at most 1.06e+04 Ohm | yes |
-| int1 Cs | 1.6 pF | at least 1.484 pF | yes |
+| int2 gm | 140 uS | at least 67.94 uS | yes |
+| int2 tail current | 20 uA | at least 9.059 uA | yes |
+| int2 slew rate a side | 10.23 V/us | at least 4.634 V/us | yes |
+| int2 swing a side | 0.3 V | at least 0.2064 V | yes |
+| int2 integrating-path switches | 4000 Ohm | at most 9891 Ohm | yes |
+| int1 Cs | 2 pF | at least 1.799 pF | yes |
 | int2 Cs | 0.5 pF | at least 0.0763 pF | yes |
-| int1 OTA noise in band | 10 uV | at most 10.76 uV | yes |
-| int2 OTA noise in band | 20 uV | at most 47.45 uV | yes |
+| int1 OTA noise in band | 8.5 uV | at most 9.501 uV | yes |
+| int1 OTA noise factor | 2.5 | at most 3.113 | yes |
+| int2 OTA noise in band | 20 uV | at most 36.75 uV | yes |
+| int2 OTA noise factor | 2.5 | at most 21.14 | yes |
 | clock jitter | 1 ns | at most 1.706 ns | yes |
-| comparator offset | 5 mV | at most 50 mV | yes |
+| comparator offset | 5 mV | at most 20 mV | yes |
 | comparator hysteresis | 2 mV | at most 5 mV | yes |
 
 ## Not derived here
 
 - The switches of the passive sum at the comparator's input come with the whole block.
-- The gain at the ends of the swing is held by the `ota_dc` testbench, not by this step.
-- OTA white noise folds when it is sampled. The limit above is for the noise that reaches the band, and step three counts the folding.
+- The gain at the ends of the swing is held by the `ota_dc` testbench, not by this step. The excursion above is where step three checks the output branch.
+- The OTA's white noise that reaches the band directly is part of its in-band limit. Its sampled white noise has the term above, and step three predicts the noise factor of each OTA it sizes.
