@@ -170,9 +170,9 @@ def specify(target, topology, peak_level_dbfs, sqnr_db, largest_v):
     # the next stage samples an output that its OTA must hold
     shared = None
     for index, block in enumerate(integrators[:-1]):
-        if "next_cs_f" not in block.loads.named("sampling"):
-            continue
         listed = block.loads.named("sampling")
+        if "next_cs_f" not in listed:
+            continue
         following = integrators[index + 1]
         shared = specs.sharing(block.swing_v, listed["next_cs_f"], block.ci_f, block.parasitic_f,
                                block.loads.total("sampling") - listed["next_cs_f"], block.settling.gm_s,

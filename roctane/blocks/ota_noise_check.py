@@ -11,6 +11,7 @@ from pathlib import Path
 from roctane.blocks import ota_noise
 from roctane.bench.deck import corner_arguments
 from roctane.blocks.ktc_noise import positive_figure, set_params
+from roctane.loop import plan
 from roctane.loop.models import ParameterError, checked
 from roctane.spice import SpiceError, at_corner, figures, run_deck
 
@@ -22,7 +23,7 @@ BLOCK = "int1"
 LOAD_TABLE = "int1.load.integrating"
 RECORD_KEYS = {"cs_f": "Cs", "ci_f": "Ci", "parasitic_f": "Cp", "load_effective_f": "effective load",
                "integrating_switches_ohm": "integrating-path switches"}
-LOADS = ("cmfb_f", "feedforward_f", "ota_output_f", "wiring_f")
+LOADS = plan.LOAD_KEYS
 OPTIONAL_LOADS = ("next_cs_f",)
 IN_NETLIST = ("cmfb_f", "ota_output_f")  # the OTA netlist draws these itself
 LOAD_MATCH = 0.005  # the record prints four digits

@@ -47,14 +47,14 @@ def planned_checks(spec, target, planned, offset_v, hysteresis_v):
             Check(f"{n} integrating-path switches", model.settling.switch_ohm, block.settling.switch_ohm, "Ohm", False),
         ]
     first, second = spec.integrators
-    plan = target.plan
+    planned_figures = target.plan
     checks += [
         Check("int1 Cs", first.cs_f * 1e12, spec.cs_min_f * 1e12, "pF", True),
         Check("int2 Cs", second.cs_f * 1e12, spec.cs2_min_f * 1e12, "pF", True),
-        Check("int1 OTA noise in band", plan["int1"]["ota_noise_uv"], spec.ota1_noise_v * 1e6, "uV", False),
-        Check("int1 OTA noise factor", plan["int1"]["noise_factor"], first.noise_factor, "", False),
-        Check("int2 OTA noise in band", plan["int2"]["ota_noise_uv"], spec.ota2_noise_v * 1e6, "uV", False),
-        Check("int2 OTA noise factor", plan["int2"]["noise_factor"], second.noise_factor, "", False),
+        Check("int1 OTA noise in band", planned_figures["int1"]["ota_noise_uv"], spec.ota1_noise_v * 1e6, "uV", False),
+        Check("int1 OTA noise factor", planned_figures["int1"]["noise_factor"], first.noise_factor, "", False),
+        Check("int2 OTA noise in band", planned_figures["int2"]["ota_noise_uv"], spec.ota2_noise_v * 1e6, "uV", False),
+        Check("int2 OTA noise factor", planned_figures["int2"]["noise_factor"], second.noise_factor, "", False),
         Check("clock jitter", planned.jitter_rms_s * 1e9, spec.jitter_rms_s * 1e9, "ns", False),
         Check("comparator offset", abs(planned.quantizer.offset_v) * 1e3, offset_v * 1e3, "mV", False),
         Check("comparator hysteresis", planned.quantizer.hysteresis_v * 1e3, hysteresis_v * 1e3, "mV", False),
@@ -239,16 +239,18 @@ def report_md(command, target, spec, runs, switches, checks, offset_v, hysteresi
              *[f"| {block.name} | {block.ota_share_v2:.4g} | {block.ota_sampled_v2:.4g} | {block.noise_factor:.2f} | "
                f"{block.ota_in_band_v * 1e6:.2f} uV |" for block in (first, second)], "",
              "In the integrating phase the summing node follows the OTA's input-referred white density S up to "
-             "the closed loop's bandwidth, so Cs's plate on the virtual-ground switch carries S beta gm / "
-             "(4 C_eff) over all frequencies. When that switch opens, the summing node keeps Cs times that "
-             "noise, and an input u moves Cs u, so the noise refers to the integrator's input one to one. It is "
-             "held once a cycle, so it is white over the Nyquist band and 1/OSR of it falls in band. With "
+             "the closed loop's bandwidth. When the virtual-ground switch opens, Ci keeps Cs times the noise "
+             "across Cs, and an input u moves Cs u, so the noise refers to the integrator's input one to one. It "
+             "is held once a cycle, so it is white over the Nyquist band and 1/OSR of it falls in band. With the "
+             "switches as shorts the noise across Cs is S beta gm / (4 C_eff) over all frequencies, and with "
              "S = n 16kT / (3 gm), where n is the OTA's noise factor (1 for the input pair alone, more with the "
              "folding sinks and top sources), gm drops out:", "",
              "    in band = (4/3) n kT beta / C_eff / OSR", "",
-             f"The table takes kT at {hot:g} C and beta and C_eff of the integrating phase below, with the load "
-             "listed capacitor by capacitor. The function is roctane/blocks/ota_noise.py, and the loop adds "
-             "the term as white noise once a cycle.", "",
+             "The switches' pole only narrows the bandwidth, so this bounds the term for any gm and switch that "
+             f"step three may choose. The table takes kT at {hot:g} C and beta and C_eff of the integrating phase "
+             "below, with the load listed capacitor by capacitor. The function is roctane/blocks/ota_noise.py, "
+             "the loop adds the term as white noise once a cycle, and `make noise-check` holds the form with the "
+             "switches against .noise across Cs (doc/blocks.md).", "",
              "- kT/C is kept as two terms of kT/Cs a side, one for the sampling phase and one for the integrating "
              "phase (roctane/blocks/ktc.py), so both phases and both sides give 4kT/(Cs OSR) in band. "
              "tests/test_blocks_ktc.py holds the terms against ngspice .noise after the kit's own channel-noise "

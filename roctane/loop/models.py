@@ -140,6 +140,10 @@ def pair_current(summing_v, gm, current):
     if math.isinf(current):
         return -gm * summing_v
     overdrive = 2 * current / gm
+    if isinstance(summing_v, float):
+        # math on a plain float, which keeps the per-step loop of sharing_error fast
+        y = min(max(2 * summing_v / overdrive, -math.sqrt(2)), math.sqrt(2))
+        return -current * y * math.sqrt(1 - y * y / 4)
     y = np.clip(2 * summing_v / overdrive, -math.sqrt(2), math.sqrt(2))
     return -current * y * np.sqrt(1 - y * y / 4)
 
@@ -225,17 +229,9 @@ def sharing_error(output_v, cs_next, r_switch, ci, cp, cl, gm, current, phase):
     hold = (cl * (ci + cp) + ci * cp) / (ci * gm)
     dt = min(hold, r_switch * cs_next) / 8
 
-    overdrive = math.inf if math.isinf(current) else 2 * current / gm
-
     def rates(summing, output, sampled):
         flow = (output - sampled) / r_switch
-        if math.isinf(overdrive):
-            pulled = -gm * summing
-        else:
-            # pair_current on floats, which keeps this loop fast
-            y = min(max(2 * summing / overdrive, -math.sqrt(2)), math.sqrt(2))
-            pulled = -current * y * math.sqrt(1 - y * y / 4)
-        net = pulled - flow
+        net = pair_current(summing, gm, current) - flow
         return b * net, d * net, flow / cs_next
 
     count = max(1, math.ceil(phase / dt))

@@ -22,11 +22,11 @@ Each OTA's share is split. A fraction of 0.4 goes to its white noise held on Ci 
 | int1 | 1.505e-10 | 6.018e-11 | 3.11 | 9.50 uV |
 | int2 | 2.251e-09 | 9.006e-10 | 21.14 | 36.75 uV |
 
-In the integrating phase the summing node follows the OTA's input-referred white density S up to the closed loop's bandwidth, so Cs's plate on the virtual-ground switch carries S beta gm / (4 C_eff) over all frequencies. When that switch opens, the summing node keeps Cs times that noise, and an input u moves Cs u, so the noise refers to the integrator's input one to one. It is held once a cycle, so it is white over the Nyquist band and 1/OSR of it falls in band. With S = n 16kT / (3 gm), where n is the OTA's noise factor (1 for the input pair alone, more with the folding sinks and top sources), gm drops out:
+In the integrating phase the summing node follows the OTA's input-referred white density S up to the closed loop's bandwidth. When the virtual-ground switch opens, Ci keeps Cs times the noise across Cs, and an input u moves Cs u, so the noise refers to the integrator's input one to one. It is held once a cycle, so it is white over the Nyquist band and 1/OSR of it falls in band. With the switches as shorts the noise across Cs is S beta gm / (4 C_eff) over all frequencies, and with S = n 16kT / (3 gm), where n is the OTA's noise factor (1 for the input pair alone, more with the folding sinks and top sources), gm drops out:
 
     in band = (4/3) n kT beta / C_eff / OSR
 
-The table takes kT at 125 C and beta and C_eff of the integrating phase below, with the load listed capacitor by capacitor. The function is roctane/blocks/ota_noise.py, and the loop adds the term as white noise once a cycle.
+The switches' pole only narrows the bandwidth, so this bounds the term for any gm and switch that step three may choose. The table takes kT at 125 C and beta and C_eff of the integrating phase below, with the load listed capacitor by capacitor. The function is roctane/blocks/ota_noise.py, the loop adds the term as white noise once a cycle, and `make noise-check` holds the form with the switches against .noise across Cs (doc/blocks.md).
 
 - kT/C is kept as two terms of kT/Cs a side, one for the sampling phase and one for the integrating phase (roctane/blocks/ktc.py), so both phases and both sides give 4kT/(Cs OSR) in band. tests/test_blocks_ktc.py holds the terms against ngspice .noise after the kit's own channel-noise factor. Without it the kit's on switch gives 0.874 of kT/C, which is listed as roctane:step2:ktc_noise_kit (doc/blocks.md).
 - Noise at the second integrator's input reaches the modulator input through the inverse of the first integrator, k1 z^-1/(1 - z^-1). For white noise that keeps 0.00321 of its own in-band power, so the second integrator's limits are loose. Its share is split evenly between its kT/C and its OTA, and the OTA's part is split as the first OTA's is.
