@@ -3,6 +3,7 @@ from layout.primitives.component import cached, centre, snap_down, to_nm, um_tex
 from layout.primitives.routing import cut_array, draw_cuts
 
 SOURCE = "s"
+BREAK = "|"  # in a row's gate list: the diffusion ends and a new island begins, with no gate between
 
 # ROW GEOMETRY (nm)
 LICON = to_nm(tech.LICON_SIZE)
@@ -29,6 +30,7 @@ VIA = to_nm(tech.VIA_SIZE)
 # dummy gate pad, below the diffusion under the outer source or drain
 PAD_LICON_GAP = 250  # licon to diffusion, above licon.9 + psdm.5a
 PAD_POLY_SPACE = to_nm(tech.POLY_SPACE) + 10
+ISLAND_GAP = 400  # diffusion to diffusion across a break, above difftap.3
 
 assert END_REGION >= to_nm(tech.DIFF_EXT_GATE)
 
@@ -87,15 +89,17 @@ def _gate_bar(drawing, x0, x1, yc):
     draw_cuts(drawing, "mcon", (x0 + margin, yc - MCON // 2, x1 - margin, yc + MCON // 2), MCON, MCON_SPACE)
 
 
-def draw_row(drawing, component, kind, finger, l, gates, regions):
+def draw_row(drawing, component, kind, finger, l, gates, regions, extend=(0, 0)):
     """One diffusion row of fingers.
 
     gates holds the gate net of each finger, or None for a dummy, whose gate, both sides
-    and body all end on the net of the region beside it. regions holds the net of each
-    source or drain region, one more than gates. The source net is SOURCE, strapped on met1
-    below the row. One other net is strapped on met1 above the row; several are strapped
-    on met2, one strap each. The first gate net is strapped above the drains, a second one
-    below the source strap.
+    and body all end on the net of the region beside it, or BREAK where the diffusion stops
+    and a new island starts. regions holds the net of each source or drain region, one more
+    than gates. The source net is SOURCE, strapped on met1 below the row. One other net is
+    strapped on met1 above the row; several are strapped on met2, one strap each. The first
+    gate net is strapped above the drains, a second one below the source strap. extend
+    (left, right in nm) runs every strap on past the outer regions, so that a wire can
+    land on it beside the row.
     """
     if len(regions) != len(gates) + 1:
         raise ValueError("a row needs one more region than gates")
@@ -106,10 +110,12 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
             drains.append(net)
     gate_nets = []
     for net in gates:
-        if net is not None and net not in gate_nets:
+        if net not in (None, BREAK) and net not in gate_nets:
             gate_nets.append(net)
     if len(gate_nets) > 2:
         raise ValueError("a row can strap two gate nets, one above and one below")
+    if BREAK in (gates[0], gates[-1]):
+        raise ValueError("a row cannot begin or end with a break")
     for i, net in enumerate(gates):
         if net is None and 0 < i < len(gates) - 1:
             raise ValueError("dummy fingers go only at the ends of a row")
@@ -119,19 +125,30 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
     # FINGERS
     x = 0
     region_x = []  # licon left edge of each region
-    gate_x = []
+    gate_x = []  # left edge of each gate, None at a break
+    islands = []  # (x0, x1) of each diffusion island
+    start = 0
     for i, _ in enumerate(regions):
-        if i == 0:
-            region_x.append(CONTACT_INSET)
-            x = END_REGION
+        if i == 0 or gates[i - 1] == BREAK:
+            region_x.append(x + CONTACT_INSET)
+            x += END_REGION
         else:
             region_x.append(x + CONTACT_TO_GATE)
-            x += END_REGION if i == len(regions) - 1 else INNER_REGION
+            x += END_REGION if i == len(regions) - 1 or gates[i] == BREAK else INNER_REGION
         if i < len(gates):
-            gate_x.append(x)
-            x += l
+            if gates[i] == BREAK:
+                islands.append((start, x))
+                x += ISLAND_GAP
+                start = x
+                gate_x.append(None)
+            else:
+                gate_x.append(x)
+                x += l
     row_width = x
-    diff = drawing.box("diff", 0, 0, row_width, finger)
+    islands.append((start, row_width))
+    for x0, x1 in islands:
+        drawing.box("diff", x0, 0, x1, finger)
+    diff = (0, 0, row_width, finger)
 
     # CONTACTS ON EACH REGION
     count, offset = cut_array(finger - 2 * CONTACT_INSET, LICON, LICON_PITCH - LICON)
@@ -172,8 +189,8 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
 
     # MET1 STRIPS AND STRAPS
     strip_x = [rx + LICON // 2 for rx in region_x]
-    left = strip_x[0] - STRIP // 2
-    right = strip_x[-1] + STRIP // 2
+    left = strip_x[0] - STRIP // 2 - extend[0]
+    right = strip_x[-1] + STRIP // 2 + extend[1]
     for net, sx in zip(regions, strip_x):
         lo, hi = 0, finger
         if net == SOURCE:
@@ -193,6 +210,8 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
 
     # GATES
     for net, gx in zip(gates, gate_x):
+        if net == BREAK:
+            continue
         lo, hi = -POLY_EXT, finger + POLY_EXT
         if net is None:
             lo = pad_bottom
@@ -231,10 +250,10 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
     if spec["well"]:
         drawing.box(spec["well"], *_at_least(_grow(diff, to_nm(tech.NWELL_ENC_PDIFF)), to_nm(tech.NWELL_WIDTH)))
 
-    real = [g for g in gates if g is not None]
+    real = [g for g in gates if g not in (None, BREAK)]
     drain_fingers = {}
     for i, net in enumerate(gates):
-        if net is not None:
+        if net not in (None, BREAK):
             drain = ({regions[i], regions[i + 1]} - {SOURCE}).pop()
             drain_fingers[drain] = drain_fingers.get(drain, 0) + 1
     component.info.update(
@@ -243,9 +262,10 @@ def draw_row(drawing, component, kind, finger, l, gates, regions):
         l=l / 1000,
         fingers={net: real.count(net) for net in gate_nets},
         drain_fingers=drain_fingers,
-        dummies=len(gates) - len(real),
+        dummies=gates.count(None),
         pattern=list(gates),
         regions=list(regions),
+        straps=(left / 1000, right / 1000),
     )
 
 
@@ -274,16 +294,20 @@ def unit_row(units, gate_net, ends=(None, None), dummies=False):
     return gates, regions
 
 
-def mosfet(layout, kind, w, l, nf=1):
+def mosfet(layout, kind, w, l, nf=1, straps=0.0):
     """Transistor of total width w (um, summed over the fingers, as in the kit's SPICE),
     length l and nf fingers. Its ports are met1 straps: s below the row, d above it and g
-    above d."""
+    above d. The straps are at least straps um long, centred on the row."""
     finger, l_nm = check_device(kind, w, l, nf)
     name = f"{kind}_w{um_text(w)}_l{um_text(l)}_nf{nf}"
+    natural = nf * l_nm + 2 * END_REGION + (nf - 1) * INNER_REGION - 2 * (CONTACT_INSET + LICON // 2 - STRIP // 2)
+    extra = snap_down(max(0, to_nm(straps, "strap length") - natural) // 2 + 4)
+    if extra:
+        name += f"_s{um_text(straps)}"
 
     def build(drawing, component):
         gates = ["g"] * nf
         regions = [SOURCE if i % 2 == 0 else "d" for i in range(nf + 1)]
-        draw_row(drawing, component, kind, finger, l_nm, gates, regions)
+        draw_row(drawing, component, kind, finger, l_nm, gates, regions, (extra, extra))
 
     return cached(layout, name, build)
