@@ -5,8 +5,8 @@ PDK ?= sky130A
 export PDK
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := ota_fc
-BENCHES := ota_dc
+CELLS := ota_fc ota_fc2
+BENCHES := ota_dc ota_dc2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TB_NETLISTS := $(BENCHES:%=build/tb/%.spice)
@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 INSTALLED := build/.installed
 
-.PHONY: all install netlists gds test pytest signoff gain-check extracted-check noise-check loop blocks loop-speed loop-study clean check-env
+.PHONY: all install netlists gds test pytest signoff gain-check extracted-check noise-check loop blocks loop-speed loop-study clean check-env size apply size-check size-speed
 
 all: install netlists gds
 
@@ -47,7 +47,7 @@ build/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sch xschem/*.sym) | check-
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py layout/primitives/*.py) | $(INSTALLED)
+build/gds/%.gds: layout/cells/%.py build/netlist/%.spice $(wildcard layout/*.py layout/cells/*.py layout/primitives/*.py) | $(INSTALLED)
 	@mkdir -p $(@D)
 	$(PYTHON) -m layout.cells.$* build/netlist/$*.spice $@
 
@@ -70,6 +70,26 @@ loop: $(INSTALLED)
 # step two: block specifications, with step one again; design/sdm2/blocks.toml and report.md
 blocks: check-env $(INSTALLED)
 	$(PYTHON) -m roctane.cli blocks design/sdm2/target.toml --jobs $$(nproc)
+
+# gm/ID tables of step three into build/luts, one file a kind and corner; a file whose stamp is current is kept
+.PHONY: luts
+luts: check-env $(INSTALLED)
+	$(PYTHON) -m roctane.cli lut --out build/luts
+
+# step three: steps one and two, then the OTAs and switches from the gm/ID tables; sizes into the schematics
+size: luts
+	$(PYTHON) -m roctane.cli size design/sdm2/target.toml --jobs $$(nproc)
+
+apply: $(INSTALLED)
+	$(PYTHON) -m roctane.cli apply design/sdm2/target.toml
+
+# the tool's predictions against ota_dc on the schematic and the extracted cells, and against an ngspice .op
+size-check: luts netlists gds
+	$(PYTHON) -m roctane.gmid.check design/sdm2/target.toml
+
+# time of step three alone on one core, and of a full table sweep on every core
+size-speed: $(INSTALLED)
+	$(PYTHON) -m roctane.gmid.speed
 
 loop-speed: $(INSTALLED)
 	$(PYTHON) -m roctane.loop.speed

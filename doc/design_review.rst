@@ -206,8 +206,8 @@ doc/ota_fc.md.
      - At the high end of the block's input common mode (OTA input 0.35 V) the swing-end gain at ff, 125 C,
        1.62 V has 2.2 dB of margin on the schematic.
      - minor
-     - Quoted only from the extracted run: 62.4 dB there.
-     - Recorded run in doc/ota_fc.md.
+     - Quoted only from the extracted run: 62.4 dB there with the hand sizing.
+     - Recorded run in doc/ota_fc.md; with step three's sizes the extracted cell gives 64.7 dB there.
    * - A5
      - The virtual-ground nfet_01v8 switch at 0.45 V measures 2.0 kOhm at ss, -40 C, 1.62 V, and 5.4 kOhm
        at 0.61 V, where the first phi2 kick takes the summing node.
@@ -492,3 +492,140 @@ transient-noise run over 198 cycles agreed), the charge-sharing model against ng
 against the model's 6.095e-5 and 1.893e-4), the wrong-way move against the hand figure, the budget arithmetic,
 and the figures of the earlier runs. The reviewer did not rerun ``make blocks``, the noise check at other
 corners, the loads against extracted cells, or ``loads_of`` on topologies other than ``feedforward2``.
+
+Review of the change: a second OTA and the gm/ID tables
+-------------------------------------------------------
+
+One reviewer with no part in the change worked cases through it (findings 17 to 21 of the plan's review). It
+found no serious fault. Step three (doc/sizing.md) carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - 17
+     - The ``ota_fc`` generator stopped on trunk-to-strap spacing for half-current sizes; one of four
+       natural half-current sizings built.
+     - moderate
+     - The generator measures the rows it has drawn and places every trunk from them. ``ota_fc2`` is drawn
+       by the same generator from its own netlist.
+     - ``tests/test_ota_fc_layout.py`` builds seven sizings (four at half current) and the tool's sizes of
+       both OTAs from their schematics (``test_tool_sizes_drawn_as_the_schematic``); drc, lvs and pex of
+       ``ota_fc2`` in ``signoff run`` (in place).
+   * - 18
+     - The kit's models are binned by width, and a table swept at one finger width sizes the LVT pair 27 to
+       37 % off; a replica sized from it misses its VSG by 20 to 26 mV.
+     - moderate
+     - The tables are swept at the finger widths that the generator draws (doc/sizing.md) and the tool
+       draws only those. ``vcmref``'s replica is chosen by the tool over the nine table corners.
+     - The spot check from the committed line (``tests/test_gmid_table.py``, +0.0001 % in ID and gm), and
+       the tool's operating point of every device of both OTAs against ngspice within 5 % and 10 mV at tt,
+       27 C (``test_operating_point_as_predicted``, in place). At the skewed corners the kit's threshold
+       shift depends on an instance's total width, so the schematic's fingered devices read up to 8 % from
+       the one-finger tables, while the extracted cell (one device a finger) follows them (doc/sizing.md);
+       the check is not run there: ``roctane:step3:skewed_op``.
+   * - 19
+     - A drain axis of 50 mV steps makes the full tables about 80 MB, too large to commit.
+     - moderate
+     - ``make luts`` builds them into ``build/luts/`` and keeps a table whose stamp is current; only the
+       lines that the report quotes are committed in ``design/luts/``. With four VSB values and the 16 um
+       fingers the full tables came to 458 MB.
+     - ``tests/test_gmid_slices.py`` sweeps the committed lines again (one ngspice session a process
+       corner, in place).
+   * - 20
+     - With its own OTA, the second integrator's output common mode has no mismatch run.
+     - moderate
+     - The ``int1_settle`` deck will also hold ``sc_int2`` and print ``out_cm2_v``, held by an own row over
+       the 40 samples.
+     - Comes with ``sc_int2``: ``roctane:cells:sc_int2``.
+   * - 21
+     - The first phi2 kick at the summing node is about 0.37 V, not 0.16 V.
+     - minor
+     - The summing-node range is 0.35 V to 0.60 V with the input common mode, and the virtual-ground switch
+       is nfet_01v8_lvt sized over it at all twelve points. Step two's kick with the listed loads is now
+       0.74 V (rows 22 to 24).
+     - ``test_virtual_ground_switch_lvt_against_standard``: the drawn 4.54/0.15 in two fingers reads
+       648.6 Ohm at worst against 0.9 of the 721.5 Ohm limit, an nfet_01v8 of the same size 880.6 Ohm at
+       0.6 V, ss, -40 C, 1.62 V (in place).
+       The linearity check at 1.0 V input common mode: ``roctane:review2:summing_node_below_vss``.
+
+Review of step three
+--------------------
+
+One reviewer with no part in step three worked cases through the uncommitted change with ngspice runs of both
+OTAs at all 76 table points, extracted-cell runs and single-device decks. The rows below were mended in the same
+change; figures of the sized OTAs are in ``design/sdm2/report.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - R5-1
+     - The sized ``ota_fc`` missed its noise limits by far (noise factor 12.7, 15.8 uV in band) and was
+       noisier than the hand sizing, because the search treated both noise limits as a split it may miss.
+     - serious
+     - The in-band flicker and thermal noise is a limit the search must meet; the white noise factor stays
+       a soft split, and the sum of both against the OTA's whole share is written into the report. The
+       nfet_01v8 sinks carry a channel noise near 4kT 2 gm in this kit, which puts a floor near 5 on the
+       factor of this topology.
+     - ``test_noise_share_holds_the_sum_of_both_parts`` (in place); the share:
+       ``roctane:step3:ota1_noise``.
+   * - R5-2
+     - The fs crossing was held with no margin, and the fast table reading put gds low near the knee
+       (95.5 nS against 116 nS), so the predicted gain was 0.3 to 1.3 dB high.
+     - serious
+     - ``Quick`` reads positive quantities in the logarithm in VGS, VDS and VSB, within 1 % of the tables
+       at the reviewer's points; the skewed corners keep 1 dB over the row's limit; the prediction check's
+       gain tolerance is 1 dB.
+     - ``test_quick_between_grid_points``; ``test_skewed_corner_holds_the_gain_with_less_margin``;
+       ``test_first_ota_holds_its_gain_at_the_fs_crossing`` on the extracted cell (in place).
+   * - R5-3
+     - The tables are one-finger devices, and the kit's skewed-corner threshold shift depends on total
+       width, so fingered devices read up to 8 % off there.
+     - moderate
+     - Named in doc/sizing.md and in row 18; the extracted cell follows the tables.
+     - ``roctane:step3:skewed_op``.
+   * - R5-4
+     - The bias branches were chosen without regard to current (20 uA in the replica branch), and the
+       replica's stand-in score disagreed with the full solve.
+     - moderate
+     - The replica is chosen against the ``vcmfb`` of the full operating point at every table corner and
+       both supplies; diode choices within 10 mV (2 mV for the replica) take the branch with less current.
+     - The operating-point and prediction tables of the report (in place).
+   * - R5-5
+     - The excursion of finding 24 was read but never checked.
+     - moderate
+     - Each design's output range a side with the output branch saturated is written against the record's
+       excursion; it stays a report figure, because the excursion passes both rails.
+     - ``test_excursion_is_reported_against_the_linear_range`` (in place); the transistor-level step:
+       ``roctane:review4:wrong_way_step``.
+   * - R5-6
+     - The two OTAs take more current than the architecture's budget (about 110 uA and 50 uA planned).
+     - moderate
+     - None within this step: the fs crossing, the in-band noise limit and the 1 dB margin set the first
+       OTA's current. The 300 uA row still holds with the planned 20 uA of bias and comparator.
+     - ``roctane:step3:current_budget``.
+   * - R5-7
+     - Minor: the unity-gain frequency reads about 10 % high (no drain junction area in the tables, no
+       CMFB capacitors in ``ota_dc``'s load); the switch sweep uses the kit's default nrd and nrs, 5 % below
+       the schematic's; the slices list said "generated" on its second line; ``Quick``'s docstring; the
+       report left out the finger widths of the choices.
+     - minor
+     - Named in doc/sizing.md; the list's first line, the docstring and the report's choice table mended.
+     - None beyond the note.
+
+The reviewer found sound: the operating-point solver against the circuit and ``ota_dc`` (servos, bodies,
+CMFB current, supply current within 1 % at 76 points), the noise factor's definition against step two's, the
+swing-end gain as the mean of the two halves, the switch margins, and the layout rows against the sizing's
+estimate (within 5 %). The reviewer did not check the sweep code, the slice tolerances, the slew rate against
+a transient, the search's convergence, the kicked range of the switches or the CI time.

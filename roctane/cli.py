@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -54,6 +55,66 @@ def blocks_command(args):
         return 1
     print("\n".join(lines))
     return 1 if result.misses else 0
+
+
+def lut_command(args):
+    from roctane.gmid import slices, sweep
+    from roctane.gmid.grid import LutError
+    from roctane.spice import SpiceError
+
+    if args.jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        sweep.build(args.out, args.jobs)
+        if args.slices:
+            slices.write(args.slices, args.out)
+    except LutError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def size_command(args):
+    from roctane.gmid import size
+    from roctane.gmid.grid import LutError
+    from roctane.blocks.step import ERRORS
+    from roctane.gmid.switches import SizingError as SwitchSizingError
+    from roctane.spice import SpiceError
+
+    command = f"roctane size {args.target}" + (" --from-record" if args.from_record else "")
+    try:
+        results, sized, sections = size.run(args.target, command, luts=args.luts, jobs=args.jobs,
+                                            from_record=args.from_record, work=args.work)
+        report = Path(args.target).with_name("report.md")
+        size.write_report(report, sections, command)
+    except (size.SizingError, SwitchSizingError, LutError, SpiceError, *ERRORS) as error:
+        print(f"error: {args.target}: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {report}, {Path(args.target).with_name('predictions.toml')} and design/luts/slices.toml")
+    missed = [cell for cell, _, judged in results if not judged.met] + [row.entry.name for row in sized if row.margin < 0]
+    for name in missed:
+        print(f"miss: {name}")
+    return 1 if missed else 0
+
+
+def apply_command(args):
+    from roctane.gmid import apply, size
+    from roctane import target as targets
+
+    try:
+        name = targets.load(args.target).name
+        for cell in size.CELLS.values():
+            found, plan = size.read_sizes(Path(args.work) / name / f"{cell}.toml")
+            path = apply.apply(Path("xschem") / f"{found}.sch", plan)
+            print(f"wrote the sizes of {found} into {path}")
+    except (size.SizingError, TargetError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 def report(target, topology, settings, runs):
@@ -116,6 +177,34 @@ def main(argv=None):
     blocks.add_argument("--work", default="build/blocks", help="folder for the ngspice run folders")
     blocks.add_argument("--print-only", action="store_true", help="write no record")
     blocks.set_defaults(run=blocks_command)
+    lut = commands.add_parser("lut", help="sweep the gm/ID lookup tables",
+                              description="Sweep the gm/ID lookup tables of nfet_01v8, pfet_01v8 and their LVT kinds "
+                              "at every corner in ngspice, one file a kind and corner, and skip every file whose "
+                              "stamp (grid, sweep code, kit's model files) is current. With --slices, write the "
+                              "listed slices from the tables beside the list.")
+    lut.add_argument("--out", default="build/luts", help="folder of the full tables")
+    lut.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice sessions side by side")
+    lut.add_argument("--slices", help="a list of slices to write, e.g. design/luts/slices.toml")
+    lut.set_defaults(run=lut_command)
+    sizing = commands.add_parser("size", help="run steps one to three of a target",
+                                 description="Run steps one and two of a target, then size each integrator's OTA "
+                                 "from the gm/ID tables and every switch from step two's sweep (step three). "
+                                 "Writes the record and its report.md with the sizes and predictions, "
+                                 "predictions.toml, design/luts/slices.toml, and the sizes for roctane apply under "
+                                 "--work. Exits 1 when a design misses a limit of its record.")
+    sizing.add_argument("target", help="the target's TOML file, e.g. design/sdm2/target.toml")
+    sizing.add_argument("--jobs", type=int, default=1, help="worker processes for loop sweeps and ngspice runs")
+    sizing.add_argument("--luts", default="build/luts", help="folder of the full gm/ID tables (roctane lut)")
+    sizing.add_argument("--work", default="build/size", help="folder for the sizes and the switch runs")
+    sizing.add_argument("--from-record", action="store_true", help="size from the record as it stands, "
+                        "without steps one and two")
+    sizing.set_defaults(run=size_command)
+    applying = commands.add_parser("apply", help="write the sizes of roctane size into the schematics",
+                                   description="Write each OTA's sizes from roctane size into the instance "
+                                   "properties of its schematic (W, L and nf), leaving the drawing as it is.")
+    applying.add_argument("target", help="the target's TOML file, e.g. design/sdm2/target.toml")
+    applying.add_argument("--work", default="build/size", help="the folder that roctane size wrote")
+    applying.set_defaults(run=apply_command)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -111,6 +111,15 @@ def test_session_deck_changes_every_point():
     assert sum(line.startswith("wrdata ") for line in lines) == 4
 
 
+def test_session_deck_draws_fingers():
+    fingered = Switch("fingered", (Device("nfet_01v8_lvt", 5.49, 0.15, nf=2),
+                                   Device("pfet_01v8_lvt", 10.98, 0.35, nf=3)), (1.3, 1.4))
+    lines = session_deck("tt", [TYPICAL], [fingered]).splitlines()
+    assert "XM0N a0 vdd b0 0 sky130_fd_pr__nfet_01v8_lvt W=5.49 L=0.15 nf=2" in lines
+    assert "XM0P a0 0 b0 vdd sky130_fd_pr__pfet_01v8_lvt W=10.98 L=0.35 nf=3" in lines
+    assert str(fingered.devices[0]) == "nfet_01v8_lvt 5.49/0.15 nf=2"
+
+
 # SECOND SIMULATION
 
 RC_BENCH = """Vsupply vdd 0 dc 1.8
@@ -268,6 +277,12 @@ def test_unknown_kind_fails():
 def test_width_or_length_not_positive_fails(w, l):
     with pytest.raises(SwitchError):
         Device("nfet_01v8", w, l)
+
+
+@pytest.mark.parametrize("nf", [0, -1, 1.5, "2", True, None])
+def test_finger_count_not_a_whole_number_fails(nf):
+    with pytest.raises(SwitchError, match="finger count"):
+        Device("nfet_01v8_lvt", 4, 0.15, nf=nf)
 
 
 def test_reversed_range_fails_just_past_a_single_point():

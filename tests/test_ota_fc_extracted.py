@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -85,7 +86,9 @@ def test_schematic_and_extracted_agree_at_dc(tmp_path):
     netlist = extract(ROOT / "signoff/sdm2.toml", "ota_fc", tmp_path / "extracted")
     schematic, extracted = compare(DECK, netlist, "tt", 27, 1.8, folder=tmp_path)
     assert disagreements(schematic, extracted) == []
-    assert 100 < schematic["ota_idd_ua"][0] < 120
+    # the current that roctane size predicted for the sizes in the schematic
+    predicted = tomllib.loads((ROOT / "design/sdm2/predictions.toml").read_text())["ota_fc"]["ota_idd_ua"]
+    assert schematic["ota_idd_ua"][0] == pytest.approx(predicted, rel=0.05)
 
 
 def test_command_with_a_missing_deck_fails(tmp_path, capsys):

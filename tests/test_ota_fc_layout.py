@@ -14,6 +14,10 @@ from layout.netlist import NetlistError, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = [sys.executable, "-m", "layout.cells.ota_fc"]
+GENERATOR2 = [sys.executable, "-m", "layout.cells.ota_fc2"]
+CASES = ROOT / "tests" / "cases" / "layout"
+# today's sizes, four half-current sizings, larger and smallest devices, all as subcircuit ota_fc2
+SIZINGS = ["today", "half_fingers", "half_widths", "half_mixed", "half_bias", "large", "smallest"]
 
 
 @pytest.fixture(scope="module")
@@ -31,10 +35,10 @@ def gds(netlist, tmp_path_factory):
     return layout
 
 
-def drawn_devices(layout):
+def drawn_devices(layout, cell="ota_fc"):
     """Gates (width, length in um) of each named transistor and capm area of each named capacitor."""
     top = layout.top_cell()
-    assert top.name == "ota_fc"
+    assert top.name == cell
     gates = defaultdict(list)
     capm = {}
     for instance in top.each_inst():
@@ -152,7 +156,7 @@ def test_unequal_pair_refused(netlist, tmp_path):
 
 @pytest.mark.parametrize("name", ["XMB1", "XMB8"])
 def test_mirror_row_needs_one_finger_width(netlist, tmp_path, name):
-    with pytest.raises(NetlistError, match=rf"XMB1, XMB2, XMB6, XMB8 share one row .*{name} 5\.0/8\.0"):
+    with pytest.raises(NetlistError, match=rf"XMB1, XMB2, XMB6, XMB8 share one row .*{name} [\d.]+/[\d.]+"):
         ota_fc.build(read_sizes(resized(netlist, tmp_path, name, 1.25)))
 
 
@@ -170,3 +174,130 @@ def test_device_it_cannot_draw_refused(netlist, tmp_path, old, new, message):
     changed.write_text("\n".join(lines) + "\n")
     with pytest.raises(NetlistError, match=message):
         ota_fc.build(read_sizes(changed))
+
+
+# SIZINGS OF STEP THREE
+def changed(source, folder, name, old, new, cell="ota_fc2"):
+    """A copy of a netlist with one text replaced in the line of one instance."""
+    lines = source.read_text().splitlines()
+    hits = [i for i, line in enumerate(lines) if line.startswith(name + " ")]
+    assert len(hits) == 1 and old in lines[hits[0]]
+    lines[hits[0]] = lines[hits[0]].replace(old, new)
+    path = folder / f"{cell}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def labels(layout):
+    top = layout.top_cell()
+    return {shape.text.string for layer, purpose in tech.LABELS.values()
+            for shape in top.shapes(layout.layer(layer, purpose)).each()}
+
+
+@pytest.mark.parametrize("case", SIZINGS)
+def test_sizing_drawn_as_its_netlist(case):
+    sizes = read_sizes(CASES / f"{case}.spice", "ota_fc2")
+    ota = ota_fc.build(sizes)
+    assert len(sizes) == 41
+    assert [cell.name for cell in ota.layout.top_cells()] == ["ota_fc2"]
+    assert size_mismatches(sizes, *drawn_devices(ota.layout, "ota_fc2")) == []
+    assert labels(ota.layout) == set(ota_fc.PORTS)
+
+
+@pytest.mark.parametrize("cell", ["ota_fc", "ota_fc2"])
+def test_tool_sizes_drawn_as_the_schematic(cell, tmp_path):
+    # the sizes that roctane apply wrote into the schematic (design review finding 17)
+    netlist = xschem_netlist(tmp_path, f"{cell}.spice", f"xschem/{cell}.sch", LVS_FORM)
+    sizes = read_sizes(netlist, cell)
+    ota = ota_fc.build(sizes)
+    assert [top.name for top in ota.layout.top_cells()] == [cell]
+    assert size_mismatches(sizes, *drawn_devices(ota.layout, cell)) == []
+
+
+def test_half_current_fingers_place_their_trunks():
+    # design review finding 17: the ibias trunk missed the sinks row, which is narrower than the bias row
+    ota = ota_fc.build(read_sizes(CASES / "half_fingers.spice", "ota_fc2"))
+    sinks = ota.rows["sinks"].straps
+    assert sinks.x0 < ota.x["ibias"] < sinks.x1
+
+
+def test_ota_fc2_module_writes_a_cell_of_its_name(tmp_path):
+    gds = tmp_path / "ota_fc2.gds"
+    run = subprocess.run([*GENERATOR2, str(CASES / "half_widths.spice"), str(gds)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["ota_fc2"]
+
+
+@pytest.mark.parametrize("generator, netlist, cell", [(GENERATOR2, "build/netlist/ota_fc.spice", "ota_fc2"),
+                                                      (GENERATOR, "tests/cases/layout/today.spice", "ota_fc")])
+def test_module_refuses_a_netlist_of_another_cell(tmp_path, generator, netlist, cell):
+    netlist = ROOT / netlist
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make netlists")
+    run = subprocess.run([*generator, str(netlist), str(tmp_path / "out.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert f"has no .subckt {cell}" in run.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_ota_fc2_module_reports_a_missing_netlist(tmp_path):
+    run = subprocess.run([*GENERATOR2, str(tmp_path / "absent.spice"), str(tmp_path / "out.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert "absent.spice does not exist" in run.stderr
+
+
+@pytest.mark.parametrize(
+    "case, name, old, new, message",
+    [
+        ("half_fingers", "XMSB", "W=32", "W=16", r"XMSA, XMSB share one row in ota_fc2, so they need one finger width and length \(finger W/L: XMSA 16\.0/8\.0, XMSB 8\.0/8\.0\)"),
+        ("half_fingers", "XMTAIL", "L=4", "L=2", r"XMB3, XMPSA, XMTAIL, XMPSB, XMB4 share one row .*XMTAIL 24\.0/2\.0"),
+        ("half_bias", "XMB6", "L=8", "L=4", r"XMB1, XMB2, XMB6, XMB8 share one row .*XMB6 4\.0/4\.0"),
+        ("today", "XMS7N", "W=0.42", "W=0.5", r"XMS5N, XMS6N, XMS7N, .*, XMS4N share one row in ota_fc2, so they need one finger width \(.*XMS7N 0\.5"),
+        ("large", "XMS2P", "W=2 nf=2", "W=2.4 nf=2", r"XMS5P, .*XMS2P.* share one row in ota_fc2, so they need one finger width \(.*XMS2P 1\.2"),
+        ("half_mixed", "XMINB", "W=40", "W=30", r"XMINA and XMINB differ in W/L/nf 40/1/4 against 30/1/4; the common-centroid pair needs them equal"),
+        ("half_mixed", "XMINA", "W=40", "W=30", r"XMINA and XMINB differ in W/L/nf 30/1/4 against 40/1/4"),
+        ("today", "XMNCB", "nf=4", "nf=2", r"XMNCA and XMNCB differ in W/L/nf 40/1/4 against 40/1/2; the NMOS cascodes are drawn as mirror images"),
+        ("half_widths", "XMPCA", "L=0.5", "L=1", r"XMPCA and XMPCB differ in W/L/nf 32/1/4 against 32/0\.5/4; the PMOS cascodes"),
+    ],
+)
+def test_row_constraint_refused_by_name(tmp_path, case, name, old, new, message):
+    with pytest.raises(NetlistError, match=message):
+        ota_fc.build(read_sizes(changed(CASES / f"{case}.spice", tmp_path, name, old, new), "ota_fc2"))
+
+
+def test_odd_pair_refused(tmp_path):
+    path = changed(CASES / "half_mixed.spice", tmp_path, "XMINA", "W=40 nf=4", "W=30 nf=3")
+    path = changed(path, tmp_path, "XMINB", "W=40 nf=4", "W=30 nf=3")
+    with pytest.raises(NetlistError, match="XMINA and XMINB have nf = 3; the common-centroid pair needs an even finger count"):
+        ota_fc.build(read_sizes(path, "ota_fc2"))
+
+
+@pytest.mark.parametrize(
+    "name, old, new, message",
+    [
+        ("XMS1N", "W=0.42", "W=0.415", r"instance XMS1N .* has a finger width of 0\.415 um, below the 0\.42 um"),
+        ("XMS1P", "L=0.35", "L=0.345", r"instance XMS1P .* has L = 0\.345; a pfet_01v8_lvt needs L on the 0\.005 um grid and at least 0\.35 um"),
+        ("XMSA", "W=64 nf=4", "W=50 nf=3", r"instance XMSA .* has W/nf = 50/3, a finger of 16\.67 um off the 0\.005 um grid"),
+        ("XMB5", "L=4.5", "L=4.502", r"instance XMB5 .* has L = 4\.502"),
+        ("XCSP", "W=5", "W=0.995", r"instance XCSP .* has W = 0\.995; a MIM side must be on the 0\.005 um grid and at least 1\.0 um"),
+    ],
+)
+def test_size_past_a_limit_refused(tmp_path, name, old, new, message):
+    path = changed(CASES / "today.spice", tmp_path, name, old, new)
+    with pytest.raises(NetlistError, match=message):
+        ota_fc.build(read_sizes(path, "ota_fc2"))
+
+
+@pytest.mark.parametrize("width, rising", [("26", "pair"), ("28", "singles"), ("24", None)])
+def test_input_and_cascode_gate_lines_kept_apart(tmp_path, width, rising):
+    # with 5 um pair fingers, 6.5 um cascode fingers bring the cascode gate line just under the
+    # inn stack and 7 um ones just over it; 6 um ones leave a pitch
+    path = changed(CASES / "half_widths.spice", tmp_path, "XMNCA", "W=20", f"W={width}")
+    path = changed(path, tmp_path, "XMNCB", "W=20", f"W={width}")
+    sizes = read_sizes(path, "ota_fc2")
+    ota = ota_fc.build(sizes)
+    assert [group for group, rise in ota.lift.items() if rise] == ([rising] if rising else [])
+    assert abs(ota.inputs["inn"][1] - ota.rows["nca"].y("g")) >= ota_fc.PITCH - 1e-6
+    assert size_mismatches(sizes, *drawn_devices(ota.layout, "ota_fc2")) == []

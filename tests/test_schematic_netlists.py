@@ -146,8 +146,9 @@ def _probed(scopes, statements):
     return probed
 
 
-def same_circuit(old_text, new_text):
-    """Every way in which the new netlist is not the old circuit with its internal nets renamed."""
+def same_circuit(old_text, new_text, sized=()):
+    """Every way in which the new netlist is not the old circuit with its internal nets renamed; the
+    transistor parameters named in sized (written by roctane apply) are left out."""
     old, old_statements = read_netlist(old_text)
     new, new_statements = read_netlist(new_text)
     differences = []
@@ -170,6 +171,8 @@ def same_circuit(old_text, new_text):
             if new_model != old_model:
                 differences.append(f"{label}: {name} is a {new_model}, was a {old_model}")
             for key in sorted(set(old_parameters) | set(new_parameters)):
+                if key in sized and "fet" in new_model and (key in old_parameters) == (key in new_parameters):
+                    continue
                 if old_parameters.get(key) != new_parameters.get(key):
                     differences.append(f"{label}: {name} {key} = {new_parameters.get(key)}, was {old_parameters.get(key)}")
             if len(new_nets) != len(old_nets):
@@ -204,7 +207,14 @@ def netlists(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["ota_fc_lvs", "ota_dc"])
 def test_drawing_is_the_reference_circuit(netlists, name):
-    assert same_circuit((REFERENCES / f"{name}.spice").read_text(), netlists[name]) == []
+    # the transistor sizes are roctane apply's (tests/test_gmid_size.py holds them against the report)
+    assert same_circuit((REFERENCES / f"{name}.spice").read_text(), netlists[name], sized=("w", "l", "nf")) == []
+
+
+def test_sizes_left_out_only_where_asked():
+    resized = CELL.replace("XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=4.25", "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=2 W=8")
+    assert same_circuit(CELL, resized, sized=("w", "l", "nf")) == []
+    assert ".subckt pair: XM1 l = 2, was 1" in same_circuit(CELL, resized)
 
 
 def test_bench_reference_holds_the_cell_body():

@@ -228,8 +228,8 @@ N 3940 360 3940 620 {}
 N 3400 620 3340 620 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 1 {name=MB1
 L=8
-W=8
-nf=2
+W=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -242,8 +242,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MB2
 L=8
-W=8
-nf=2
+W=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,8 +256,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 560 0 0 {name=MB6
 L=8
-W=8
-nf=2
+W=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -270,8 +270,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1020 560 0 0 {name=MB8
 L=8
-W=8
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,7 +283,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 540 560 0 0 {name=MB5
-L=4.5
+L=2
 W=1
 nf=1
 mult=1
@@ -297,9 +297,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MB3
-L=4
-W=24
-nf=1
+L=2
+W=48
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,9 +311,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 540 100 0 0 {name=MB4
-L=4
-W=24
-nf=1
+L=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,8 +326,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MB7
 L=4
-W=9
-nf=1
+W=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,8 +340,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1020 100 0 0 {name=MB9
 L=1
-W=2
-nf=1
+W=18
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,9 +353,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1680 100 0 0 {name=MTAIL
-L=4
-W=96
-nf=4
+L=2
+W=288
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,8 +368,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1960 100 0 1 {name=MTC
 L=1
-W=12
-nf=2
+W=26
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -382,8 +382,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 240 0 0 {name=MINA
 L=1
-W=80
-nf=8
+W=72
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -396,8 +396,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 240 0 1 {name=MINB
 L=1
-W=80
-nf=8
+W=72
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,8 +410,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 560 0 1 {name=MSA
 L=8
-W=64
-nf=4
+W=224
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,8 +424,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2200 560 0 0 {name=MSB
 L=8
-W=64
-nf=4
+W=224
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,8 +438,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 380 0 1 {name=MNCA
 L=1
-W=40
-nf=4
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -452,8 +452,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2200 380 0 0 {name=MNCB
 L=1
-W=40
-nf=4
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -465,9 +465,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 1 {name=MPCA
-L=0.5
-W=64
-nf=4
+L=1
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -479,9 +479,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2200 220 0 0 {name=MPCB
-L=0.5
-W=64
-nf=4
+L=1
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -493,9 +493,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1440 100 0 1 {name=MPSA
-L=4
-W=96
-nf=4
+L=2
+W=384
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -507,9 +507,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPSB
-L=4
-W=96
-nf=4
+L=2
+W=384
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

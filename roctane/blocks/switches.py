@@ -45,6 +45,7 @@ class Device:
     w_um: float
     l_um: float
     gate_v: float | None = None     # None: on at the corner, an nfet at the supply and a pfet at 0 V
+    nf: int = 1                     # fingers of w_um / nf each, which the kit bins by
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -53,14 +54,18 @@ class Device:
         object.__setattr__(self, "l_um", _real(f"{self.kind} length", self.l_um, positive=True))
         if self.gate_v is not None:
             object.__setattr__(self, "gate_v", _real(f"{self.kind} gate voltage", self.gate_v))
+        if isinstance(self.nf, bool) or not isinstance(self.nf, numbers.Integral) or self.nf < 1:
+            raise SwitchError(f"{self.kind} finger count must be a whole number of at least 1, not {self.nf!r}")
+        object.__setattr__(self, "nf", int(self.nf))
 
     @property
     def polarity(self):
         return KINDS[self.kind]
 
     def __str__(self):
+        fingers = "" if self.nf == 1 else f" nf={self.nf}"
         gate = "" if self.gate_v is None else f" gate {self.gate_v:g} V"
-        return f"{self.kind} {self.w_um:g}/{self.l_um:g}{gate}"
+        return f"{self.kind} {self.w_um:g}/{self.l_um:g}{fingers}{gate}"
 
 
 @dataclass(frozen=True)
@@ -226,7 +231,7 @@ def session_deck(process, points, switches):
                 lines.append(f"Vg{index}{tag.lower()} {gate} 0 dc {device.gate_v:.12g}")
             bulk = "0" if device.polarity == "n" else "vdd"
             lines.append(f"XM{index}{tag} a{index} {gate} b{index} {bulk} sky130_fd_pr__{device.kind} "
-                         f"W={device.w_um:.12g} L={device.l_um:.12g} nf=1")
+                         f"W={device.w_um:.12g} L={device.l_um:.12g} nf={device.nf}")
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for row, point in enumerate(points):

@@ -1,0 +1,3 @@
+# not TOML
+[[slice]
+kind = pfet_01v8_lvt

@@ -1,0 +1,3 @@
+# a record without switch tables
+[comparator]
+offset_v = 0.005

@@ -1,0 +1,3 @@
+# a record that is not TOML
+[switch.vg
+phase = "phi2"

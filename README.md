@@ -5,10 +5,10 @@ proved on one modulator, `sdm2` (second order, 1 bit, feedforward, fs = 2.56 MHz
 with our own klayout.db generators, extract and sign off. The requirements are in the specification and the
 architecture note of the project; doc/ holds our design notes and the review table.
 
-So far the repository carries the first central cell, the folded-cascode OTA `ota_fc`, from schematic through
-layout, extraction and sign-off, and the first two steps of the tool: the behavioural loop (doc/loop.md, with its
-studies in doc/loop_study.md) and the block specifications of a target (doc/blocks.md, with the record of the
-proving block in `design/sdm2/`). What is not built yet is listed in `signoff/pending`.
+So far the repository carries the two folded-cascode OTAs `ota_fc` and `ota_fc2` from schematic through layout,
+extraction and sign-off, and the first three steps of the tool: the behavioural loop (doc/loop.md, with its
+studies in doc/loop_study.md), the block specifications of a target (doc/blocks.md, with the record of the
+proving block in `design/sdm2/`), and the gm/ID tables with the OTA and switch sizing (doc/sizing.md). What is not built yet is listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -44,7 +44,7 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 
 | Path | Contents |
 |---|---|
-| `roctane/` | the Python package: behavioural loop (`loop/`), block specifications (`blocks/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
+| `roctane/` | the Python package: behavioural loop (`loop/`), block specifications (`blocks/`), gm/ID tables and sizing (`gmid/`), target reader (`target.py`), the `roctane` command (`cli.py`), ngspice runner (`spice/`), bench helpers (`bench/`) |
 | `design/` | design records, one folder a target; `design/sdm2/` holds the proving block's target and the generated `loop.toml`, `blocks.toml` and `report.md` |
 | `xschem/` | cell schematics and symbols, testbenches under `xschem/tb/`, the project's `xschemrc` |
 | `layout/` | `tech.py` (layers and rules), `primitives/` (one generator a primitive), `cells/` (one module a cell, run as `python3 -m layout.cells.CELL NETLIST GDS`), `netlist.py` (size reader) |
@@ -66,5 +66,10 @@ Sign-off is the `signoff` command alone. Its last line decides: only `SIGNOFF PA
 | `make signoff` | `signoff run signoff/sdm2.toml` alone |
 | `make loop` | `roctane loop design/sdm2/target.toml`: peak SQNR, peak SNDR, swings and unstable levels, written to `design/sdm2/loop.toml`; fails when the planned peak misses the target's |
 | `make blocks` | `roctane blocks design/sdm2/target.toml`: steps one and two, written to `design/sdm2/loop.toml`, `blocks.toml` and `report.md` (about 2 minutes on 6 cores) |
+| `make luts` | `roctane lut`: the full gm/ID tables of nfet_01v8, pfet_01v8 and their LVT kinds at every table corner into `build/luts/` (458 MB, 102 s to 243 s on 6 to 8 cores); a table whose stamp (grid, sweep code, kit's models) is current is kept |
+| `make size` | `roctane size design/sdm2/target.toml`: steps one to three, the record, its report with the OTA and switch sizes, `predictions.toml` and the committed table slices in `design/luts/` (doc/sizing.md) |
+| `make apply` | `roctane apply design/sdm2/target.toml`: the sizes of `make size` into `xschem/ota_fc.sch` and `xschem/ota_fc2.sch` |
+| `make size-check` | the tool's predictions against `ota_dc` on the schematic and the extracted cells, and against an ngspice operating point, into the report |
+| `make size-speed` | the time of `roctane size` on one core and of a full table sweep |
 | `make loop-speed` | samples per second per core of the proving loop, ideal and with every planned error on |
 | `make loop-study` | the studies of doc/loop_study.md into `build/loop/` |

@@ -190,3 +190,267 @@ The target's [plan] holds the figures that step one's planned run uses.
 - The switches of the passive sum at the comparator's input come with the whole block.
 - The gain at the ends of the swing is held by the `ota_dc` testbench, not by this step. The excursion above is where step three checks the output branch.
 - The OTA's white noise that reaches the band directly is part of its in-band limit. Its sampled white noise has the term above, and step three predicts the noise factor of each OTA it sizes.
+
+## Step three: OTA and switch sizes
+
+Written by `roctane size design/sdm2/target.toml --from-record`. Each OTA is sized from the gm/ID tables (`roctane lut`, swept at the finger widths that the layout generator draws) for the specification of its integrator in blocks.toml above, and judged at every corner point of the tables. The sizes live in the schematics (`roctane apply`), and tests/test_gmid_size.py holds the tables below against the netlists.
+
+### ota_fc (int1)
+
+The search judged 210 designs at the 26 points of the least supply (every process corner and temperature of the tables, both ends of the input common mode 0.35 V to 0.6 V), and the one kept again at all 57 points of the tables at 1.62 V and 1.98 V (and 1.8 V at tt, 27 C).
+
+| Group | gm/ID at tt, 27 C (1/V) | L (um) | Finger of the design density (um) |
+|---|---|---|---|
+| input pair | 12 | 1 | 4 |
+| folding sinks and the ibias row | 10 | 8 | 16 |
+| top sources, tail and the vbp row | 16 | 2 | 16 |
+| NMOS cascodes | 20 | 1 | 4, drawn in 16 |
+| PMOS cascodes | 14 | 1 | 4, drawn in 16 |
+| CMFB device | 10 | 1 | 2 |
+
+Each folding sink is set to 1.15 times the whole tail, and the pair's gm to 1.1 times the record's at the table corner where its gm/ID is least.
+
+| Limit | Record | Predicted, worst | Where | Met |
+|---|---|---|---|---|
+| sampled white plus flicker and in-band thermal noise, in band (V^2), reported | the OTA's share, 1.5e-10 | 3.2e-10 | fs, 125 C, 1.98 V, 0.35 V | no |
+| output range a side with the output branch saturated (mV), reported | the record's excursion, 933 | 383 | ss, 125 C, 1.62 V, 0.35 V | no |
+| DC gain, common mode and ends of the swing (dB) | at least 60.00 + 3 at tt, ss and ff, + 1 at fs and sf | 64.64 | ff, 125 C, 1.62 V, 0.35 V | yes |
+| input-device gm (uS) | at least 256.6 | 279.8 | fs, 125 C, 1.98 V, 0.35 V | yes |
+| slew rate a side (V/us) | at least 7.58 | 13.05 | fs, -40 C, 1.98 V, 0.35 V | yes |
+| least VDS - VDSAT at the common mode (mV) | at least 0 | 57 | sf, -40 C, 1.62 V, 0.6 V | yes |
+| white noise factor at 125 C | at most 3.11 | 12.27 | fs, 125 C, 1.98 V, 0.35 V | no |
+| flicker and in-band thermal noise at 125 C (uV) | at most 9.50 | 9.08 | fs, 125 C, 1.98 V, 0.35 V | yes |
+| vcmfb - vcmref, largest (mV) | at most 25 | 13.3 | sf, -40 C, 1.62 V, 0.6 V | yes |
+| input-pair gate capacitance (fF) | at most 400 | 290 | fs, 125 C, 1.62 V, 0.35 V | yes |
+| folding-sink current over the whole tail | above 1.05 | 1.135 | ss, -40 C, 1.62 V, 0.6 V | yes |
+| longest row of the layout (um) | at most 300 | 245 | the sinks row | yes |
+
+Sizes and the nominal operating point at tt, 27 C, 1.8 V, 0.475 V, with the line of the tables that each device's figures come from (design/luts/):
+
+| Instance | Kind | W (um) | L (um) | Fingers | ID (uA) | gm (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) | Table line (tt, 27 C) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| XMINA | pfet_01v8_lvt | 72 | 1 | 18 | 29.73 | 354.2 | 11.91 | 0.547 | 0.771 | 0.125 | wf 4, vds 0.75, vsb 0 |
+| XMINB | pfet_01v8_lvt | 72 | 1 | 18 | 29.73 | 354.2 | 11.91 | 0.547 | 0.771 | 0.125 | wf 4, vds 0.75, vsb 0 |
+| XMTAIL | pfet_01v8 | 288 | 2 | 18 | 29.93 | 474.0 | 15.84 | 1.072 | 0.778 | 0.086 | wf 16, vds 0.8, vsb 0 |
+| XMTC | pfet_01v8 | 26 | 1 | 13 | 29.54 | 293.5 | 9.94 | 1.148 | 0.778 | 0.178 | wf 2, vds 0.8, vsb 0 |
+| XMSA | nfet_01v8 | 224 | 8 | 14 | 68.65 | 894.1 | 13.02 | 0.665 | 0.251 | 0.135 | wf 16, vds 0.25, vsb 0 |
+| XMSB | nfet_01v8 | 224 | 8 | 14 | 68.65 | 894.1 | 13.02 | 0.665 | 0.251 | 0.135 | wf 16, vds 0.25, vsb 0 |
+| XMNCA | nfet_01v8 | 96 | 1 | 6 | 38.92 | 798.5 | 20.52 | 0.661 | 0.649 | 0.072 | wf 16, vds 0.65, vsb 0.2 |
+| XMNCB | nfet_01v8 | 96 | 1 | 6 | 38.92 | 798.5 | 20.52 | 0.661 | 0.649 | 0.072 | wf 16, vds 0.65, vsb 0.2 |
+| XMPCA | pfet_01v8 | 96 | 1 | 6 | 38.92 | 544.5 | 13.99 | 1.141 | 0.731 | 0.114 | wf 16, vds 0.75, vsb 0.2 |
+| XMPCB | pfet_01v8 | 96 | 1 | 6 | 38.92 | 544.5 | 13.99 | 1.141 | 0.731 | 0.114 | wf 16, vds 0.75, vsb 0.2 |
+| XMPSA | pfet_01v8 | 384 | 2 | 24 | 38.92 | 614.1 | 15.78 | 1.072 | 0.169 | 0.086 | wf 16, vds 0.15, vsb 0 |
+| XMPSB | pfet_01v8 | 384 | 2 | 24 | 38.92 | 614.1 | 15.78 | 1.072 | 0.169 | 0.086 | wf 16, vds 0.15, vsb 0 |
+| XMB1 | nfet_01v8 | 16 | 8 | 1 | 5.00 | 65.0 | 13.01 | 0.665 | 0.665 | 0.135 | wf 16, vds 0.65, vsb 0 |
+| XMB2 | nfet_01v8 | 16 | 8 | 1 | 5.01 | 65.1 | 13.00 | 0.665 | 0.728 | 0.135 | wf 16, vds 0.75, vsb 0 |
+| XMB6 | nfet_01v8 | 16 | 8 | 1 | 4.97 | 64.8 | 13.03 | 0.665 | 0.490 | 0.135 | wf 16, vds 0.5, vsb 0 |
+| XMB8 | nfet_01v8 | 64 | 8 | 4 | 19.99 | 260.1 | 13.01 | 0.665 | 0.655 | 0.135 | wf 16, vds 0.65, vsb 0 |
+| XMB3 | pfet_01v8 | 48 | 2 | 3 | 5.01 | 79.3 | 15.83 | 1.072 | 1.072 | 0.086 | wf 16, vds 1.05, vsb 0 |
+| XMB4 | pfet_01v8 | 64 | 2 | 4 | 6.66 | 105.5 | 15.83 | 1.072 | 0.888 | 0.086 | wf 16, vds 0.9, vsb 0 |
+| XMB5 | nfet_01v8 | 1 | 2 | 1 | 6.66 | 36.6 | 5.50 | 0.912 | 0.912 | 0.295 | wf 1, vds 0.9, vsb 0 |
+| XMB7 | pfet_01v8 | 6 | 4 | 3 | 4.97 | 30.4 | 6.12 | 1.310 | 1.310 | 0.275 | wf 2, vds 1.3, vsb 0 |
+| XMB9 | pfet_01v8 | 18 | 1 | 9 | 19.99 | 201.3 | 10.07 | 1.145 | 1.145 | 0.176 | wf 2, vds 1.15, vsb 0 |
+
+Predicted figures at the nominal point and at the point of the least gain at the ends of the swing:
+
+| Figure | tt, 27 C, 1.8 V, 0.475 V | fs, 125 C, 1.62 V, 0.35 V |
+|---|---|---|
+| gain at the common mode (dB) | 72.61 | 66.23 |
+| gain at the ends of +-0.3 V a side (dB) | 71.60 | 62.88 |
+| input-device gm (uS) | 354.2 | 282.4 |
+| unity-gain frequency with 2 pF a side (MHz) | 27.37 | 21.79 |
+| phase margin (degrees) | 79.1 | 79.9 |
+| supply current with ibias (uA) | 178.9 | 179.6 |
+| tail, each sink, each top source (uA) | 59.5, 68.7, 38.9 | 59.7, 69.0, 39.1 |
+| vcmfb - vcmref (mV) | -3.3 | -2.6 |
+| slew rate a side (V/us) | 13.24 | 13.28 |
+| flicker and in-band thermal noise (uV) | 8.02 | 8.98 |
+| white noise factor | 10.93 | 12.13 |
+| OTA output capacitance a side (fF) | 59 | 62 |
+| input-pair gate capacitance (fF) | 251 | 290 |
+
+### ota_fc2 (int2)
+
+The search judged 222 designs at the 13 points of the least supply (every process corner and temperature of the tables, both ends of the input common mode 0.45 V to 0.45 V), and the one kept again at all 19 points of the tables at 1.62 V and 1.98 V (and 1.8 V at tt, 27 C).
+
+| Group | gm/ID at tt, 27 C (1/V) | L (um) | Finger of the design density (um) |
+|---|---|---|---|
+| input pair | 16 | 1 | 4 |
+| folding sinks and the ibias row | 10 | 8 | 2 |
+| top sources, tail and the vbp row | 10 | 4 | 2 |
+| NMOS cascodes | 16 | 1 | 4, drawn in 2 |
+| PMOS cascodes | 14 | 0.5 | 4, drawn in 4 |
+| CMFB device | 10 | 1 | 2 |
+
+Each folding sink is set to 1.15 times the whole tail, and the pair's gm to 1.1 times the record's at the table corner where its gm/ID is least.
+
+| Limit | Record | Predicted, worst | Where | Met |
+|---|---|---|---|---|
+| sampled white plus flicker and in-band thermal noise, in band (V^2), reported | the OTA's share, 2.25e-09 | 4.69e-10 | fs, 125 C, 1.98 V, 0.45 V | yes |
+| output range a side with the output branch saturated (mV), reported | the record's excursion, 272 | 327 | fs, 125 C, 1.62 V, 0.45 V | yes |
+| DC gain, common mode and ends of the swing (dB) | at least 38.57 + 3 at tt, ss and ff, + 1 at fs and sf | 56.50 | ff, 125 C, 1.62 V, 0.45 V | yes |
+| input-device gm (uS) | at least 67.9 | 73.1 | fs, 125 C, 1.98 V, 0.45 V | yes |
+| slew rate a side (V/us) | at least 4.63 | 5.80 | ff, 125 C, 1.98 V, 0.45 V | yes |
+| least VDS - VDSAT at the common mode (mV) | at least 0 | 20 | sf, -40 C, 1.62 V, 0.45 V | yes |
+| white noise factor at 125 C | at most 21.14 | 6.92 | fs, 125 C, 1.98 V, 0.45 V | yes |
+| flicker and in-band thermal noise at 125 C (uV) | at most 36.75 | 13.19 | fs, 125 C, 1.98 V, 0.45 V | yes |
+| vcmfb - vcmref, largest (mV) | at most 25 | 20.7 | ff, 125 C, 1.98 V, 0.45 V | yes |
+| input-pair gate capacitance (fF) | at most 200 | 193 | fs, 125 C, 1.62 V, 0.45 V | yes |
+| folding-sink current over the whole tail | above 1.05 | 1.142 | sf, -40 C, 1.62 V, 0.45 V | yes |
+| longest row of the layout (um) | at most 300 | 261 | the vbp row | yes |
+
+Sizes and the nominal operating point at tt, 27 C, 1.8 V, 0.45 V, with the line of the tables that each device's figures come from (design/luts/):
+
+| Instance | Kind | W (um) | L (um) | Fingers | ID (uA) | gm (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) | Table line (tt, 27 C) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| XMINA | pfet_01v8_lvt | 64 | 1 | 16 | 5.39 | 86.8 | 16.11 | 0.436 | 0.667 | 0.069 | wf 4, vds 0.65, vsb 0 |
+| XMINB | pfet_01v8_lvt | 64 | 1 | 16 | 5.39 | 86.8 | 16.11 | 0.436 | 0.667 | 0.069 | wf 4, vds 0.65, vsb 0 |
+| XMTAIL | pfet_01v8 | 22 | 4 | 11 | 5.48 | 56.5 | 10.32 | 1.159 | 0.914 | 0.160 | wf 2, vds 0.9, vsb 0 |
+| XMTC | pfet_01v8 | 6 | 1 | 3 | 5.30 | 58.0 | 10.94 | 1.123 | 0.914 | 0.160 | wf 2, vds 0.9, vsb 0 |
+| XMSA | nfet_01v8 | 26 | 8 | 13 | 12.64 | 127.9 | 10.11 | 0.721 | 0.219 | 0.170 | wf 2, vds 0.2, vsb 0 |
+| XMSB | nfet_01v8 | 26 | 8 | 13 | 12.64 | 127.9 | 10.11 | 0.721 | 0.219 | 0.170 | wf 2, vds 0.2, vsb 0 |
+| XMNCA | nfet_01v8 | 6 | 1 | 3 | 7.26 | 114.9 | 15.84 | 0.717 | 0.681 | 0.105 | wf 2, vds 0.7, vsb 0.2 |
+| XMNCB | nfet_01v8 | 6 | 1 | 3 | 7.26 | 114.9 | 15.84 | 0.717 | 0.681 | 0.105 | wf 2, vds 0.7, vsb 0.2 |
+| XMPCA | pfet_01v8 | 8 | 0.5 | 2 | 7.26 | 97.8 | 13.47 | 1.103 | 0.698 | 0.124 | wf 4, vds 0.7, vsb 0.2 |
+| XMPCB | pfet_01v8 | 8 | 0.5 | 2 | 7.26 | 97.8 | 13.47 | 1.103 | 0.698 | 0.124 | wf 4, vds 0.7, vsb 0.2 |
+| XMPSA | pfet_01v8 | 30 | 4 | 15 | 7.26 | 73.1 | 10.07 | 1.159 | 0.202 | 0.160 | wf 2, vds 0.2, vsb 0 |
+| XMPSB | pfet_01v8 | 30 | 4 | 15 | 7.26 | 73.1 | 10.07 | 1.159 | 0.202 | 0.160 | wf 2, vds 0.2, vsb 0 |
+| XMB1 | nfet_01v8 | 10 | 8 | 5 | 5.00 | 51.4 | 10.28 | 0.721 | 0.721 | 0.170 | wf 2, vds 0.7, vsb 0 |
+| XMB2 | nfet_01v8 | 10 | 8 | 5 | 4.99 | 51.3 | 10.29 | 0.721 | 0.641 | 0.170 | wf 2, vds 0.65, vsb 0 |
+| XMB6 | nfet_01v8 | 2 | 8 | 1 | 0.99 | 10.2 | 10.30 | 0.721 | 0.496 | 0.170 | wf 2, vds 0.5, vsb 0 |
+| XMB8 | nfet_01v8 | 4 | 8 | 2 | 2.00 | 20.5 | 10.29 | 0.721 | 0.666 | 0.170 | wf 2, vds 0.65, vsb 0 |
+| XMB3 | pfet_01v8 | 20 | 4 | 10 | 4.99 | 51.5 | 10.32 | 1.159 | 1.159 | 0.160 | wf 2, vds 1.15, vsb 0 |
+| XMB4 | pfet_01v8 | 8 | 4 | 4 | 1.99 | 20.6 | 10.32 | 1.159 | 0.864 | 0.160 | wf 2, vds 0.85, vsb 0 |
+| XMB5 | nfet_01v8 | 1 | 8 | 1 | 1.99 | 9.6 | 4.82 | 0.936 | 0.936 | 0.337 | wf 1, vds 0.95, vsb 0 |
+| XMB7 | pfet_01v8 | 1 | 4 | 1 | 0.99 | 5.5 | 5.55 | 1.304 | 1.304 | 0.306 | wf 1, vds 1.3, vsb 0 |
+| XMB9 | pfet_01v8 | 2 | 1 | 1 | 2.00 | 20.9 | 10.48 | 1.134 | 1.134 | 0.168 | wf 2, vds 1.15, vsb 0 |
+
+Predicted figures at the nominal point and at the point of the least gain at the ends of the swing:
+
+| Figure | tt, 27 C, 1.8 V, 0.45 V | fs, 125 C, 1.62 V, 0.45 V |
+|---|---|---|
+| gain at the common mode (dB) | 63.69 | 62.11 |
+| gain at the ends of +-0.3 V a side (dB) | 62.37 | 56.29 |
+| input-device gm (uS) | 86.8 | 73.7 |
+| unity-gain frequency with 2 pF a side (MHz) | 6.89 | 5.85 |
+| phase margin (degrees) | 86.1 | 86.6 |
+| supply current with ibias (uA) | 40.3 | 40.4 |
+| tail, each sink, each top source (uA) | 10.8, 12.6, 7.3 | 10.7, 12.7, 7.3 |
+| vcmfb - vcmref (mV) | 11.0 | 15.0 |
+| slew rate a side (V/us) | 5.91 | 5.89 |
+| flicker and in-band thermal noise (uV) | 12.11 | 13.05 |
+| white noise factor | 6.43 | 6.85 |
+| OTA output capacitance a side (fF) | 4 | 4 |
+| input-pair gate capacitance (fF) | 164 | 193 |
+
+### Switches
+
+| Switch | Phase | Node | Devices (W/L um, fingers) | Worst Ron | At | Limit | Margin |
+|---|---|---|---|---|---|---|---|
+| int1_input | phi1d | inp, inn | nfet_01v8_lvt 3.67/0.15 nf=1, pfet_01v8_lvt 7.34/0.35 nf=2 | 3746 Ohm | ss, 1.62 V, -40 C, 0.850 V | 4638 Ohm | 19.22 % |
+| int1_bottom | phi1 | vcmi | nfet_01v8_lvt 0.685/0.15 nf=1 | 3974 Ohm | ss, 1.62 V, 125 C, 0.500 V | 4638 Ohm | 14.31 % |
+| int1_dac_p | phi2d | vrefp | nfet_01v8_lvt 6.42/0.15 nf=2, pfet_01v8_lvt 12.84/0.35 nf=4 | 648.3 Ohm | ss, 1.62 V, 125 C, 1.300 V | 721.5 Ohm | 10.15 % |
+| int1_dac_n | phi2d | vrefn | nfet_01v8_lvt 3.39/0.15 nf=1, pfet_01v8_lvt 6.78/0.35 nf=2 | 633.6 Ohm | ss, 1.62 V, 125 C, 0.500 V | 721.5 Ohm | 12.18 % |
+| int1_virtual_ground | phi2 | summing node | nfet_01v8_lvt 4.54/0.15 nf=2 | 648.6 Ohm | ss, 1.62 V, 125 C, 0.600 V | 721.5 Ohm | 10.10 % |
+| int2_input | phi1d | first integrator outputs | nfet_01v8_lvt 1.19/0.15 nf=1, pfet_01v8_lvt 2.38/0.35 nf=1 | 13650 Ohm | ss, 1.62 V, -40 C, 0.840 V | 16030 Ohm | 14.84 % |
+| int2_bottom | phi1 | vcmi | nfet_01v8_lvt 0.47/0.15 nf=1 | 6476 Ohm | ss, 1.62 V, 125 C, 0.500 V | 16030 Ohm | 59.60 % |
+| int2_common | phi2d | vcm | nfet_01v8_lvt 3.47/0.15 nf=1, pfet_01v8_lvt 6.94/0.35 nf=2 | 4023 Ohm | ss, 1.62 V, -40 C, 0.850 V | 4945 Ohm | 18.64 % |
+| int2_virtual_ground | phi2 | summing node | nfet_01v8_lvt 0.65/0.15 nf=1 | 4242 Ohm | ss, 1.62 V, 125 C, 0.500 V | 4945 Ohm | 14.21 % |
+
+### Predictions against ota_dc
+
+Generated by `python3 -m roctane.gmid.check design/sdm2/target.toml` (make size-check). The predictions come from the sizes in each cell's netlist; ota_dc runs on the schematic and on the cell that `signoff extract` gives, at the nominal point and at the point of the least predicted gain at the ends of the swing. Tolerances: gain_db 1 dB, ugf_mhz 0.15 relative, pm_deg 5 degrees, ota_idd_ua 0.05 relative, cmfb_err_mv 10 mV, noise_uv 0.25 relative; a figure outside them is marked.
+
+#### ota_fc
+
+| Point | Figure | Predicted | ota_dc, schematic | ota_dc, extracted |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V, 0.475 V | gain_db (common mode) | 72.61 | 72.55 | 72.53 |
+| tt, 27 C, 1.8 V, 0.475 V | gain_db (+0.6 V) | 71.6 | 71.51 | 71.5 |
+| tt, 27 C, 1.8 V, 0.475 V | gain_db (-0.6 V) | 71.6 | 71.51 | 71.5 |
+| tt, 27 C, 1.8 V, 0.475 V | ugf_mhz | 27.37 | 25.01 | 24.49 |
+| tt, 27 C, 1.8 V, 0.475 V | pm_deg | 79.08 | 77.23 | 76.08 |
+| tt, 27 C, 1.8 V, 0.475 V | ota_idd_ua | 178.9 | 178.9 | 178.9 |
+| tt, 27 C, 1.8 V, 0.475 V | cmfb_err_mv | -3.286 | -3.58 | -3.548 |
+| tt, 27 C, 1.8 V, 0.475 V | noise_uv | 8.018 | 8.208 | 8.202 |
+| fs, 125 C, 1.62 V, 0.35 V | gain_db (common mode) | 66.23 | 66.2 | 66 |
+| fs, 125 C, 1.62 V, 0.35 V | gain_db (+0.6 V) | 62.88 | 62.92 | 62.76 |
+| fs, 125 C, 1.62 V, 0.35 V | gain_db (-0.6 V) | 62.88 | 62.92 | 62.76 |
+| fs, 125 C, 1.62 V, 0.35 V | ugf_mhz | 21.79 | 19.85 | 19.23 |
+| fs, 125 C, 1.62 V, 0.35 V | pm_deg | 79.95 | 77.63 | 76.65 |
+| fs, 125 C, 1.62 V, 0.35 V | ota_idd_ua | 179.6 | 180.3 | 179.6 |
+| fs, 125 C, 1.62 V, 0.35 V | cmfb_err_mv | -2.604 | -5.576 | -2.676 |
+| fs, 125 C, 1.62 V, 0.35 V | noise_uv | 8.977 | 9.057 | 9.111 |
+
+Operating point of the netlist at tt, 27 C, 1.8 V, 0.475 V (ngspice .op of the testbench with its servos) against the tool's:
+
+| Device | ID predicted (uA) | ID simulated (uA) | gm predicted (uS) | gm simulated (uS) | VGS predicted (V) | VGS simulated (V) | Within 5 % and 10 mV |
+|---|---|---|---|---|---|---|---|
+| XMINA | 29.731 | 29.769 | 354.18 | 354.51 | 0.5475 | 0.5476 | yes |
+| XMINB | 29.731 | 29.769 | 354.18 | 354.51 | 0.5475 | 0.5476 | yes |
+| XMTAIL | 29.927 | 29.927 | 473.96 | 473.97 | 1.0720 | 1.0720 | yes |
+| XMTC | 29.535 | 29.611 | 293.51 | 293.97 | 1.1480 | 1.1482 | yes |
+| XMSA | 68.651 | 68.651 | 894.13 | 894.10 | 0.6653 | 0.6653 | yes |
+| XMSB | 68.651 | 68.651 | 894.13 | 894.10 | 0.6653 | 0.6653 | yes |
+| XMNCA | 38.916 | 38.881 | 798.48 | 799.40 | 0.6606 | 0.6605 | yes |
+| XMNCB | 38.916 | 38.881 | 798.48 | 799.40 | 0.6606 | 0.6605 | yes |
+| XMPCA | 38.918 | 38.881 | 544.52 | 543.99 | 1.1407 | 1.1406 | yes |
+| XMPCB | 38.918 | 38.881 | 544.52 | 543.99 | 1.1407 | 1.1406 | yes |
+| XMPSA | 38.919 | 38.881 | 614.11 | 612.98 | 1.0720 | 1.0720 | yes |
+| XMPSB | 38.919 | 38.881 | 614.11 | 612.98 | 1.0720 | 1.0720 | yes |
+| XMB1 | 5.000 | 5.000 | 65.03 | 65.03 | 0.6653 | 0.6653 | yes |
+| XMB2 | 5.011 | 5.011 | 65.12 | 65.12 | 0.6653 | 0.6653 | yes |
+| XMB6 | 4.968 | 4.968 | 64.76 | 64.76 | 0.6653 | 0.6653 | yes |
+| XMB8 | 19.993 | 19.993 | 260.06 | 260.06 | 0.6653 | 0.6653 | yes |
+| XMB3 | 5.011 | 5.011 | 79.32 | 79.32 | 1.0720 | 1.0720 | yes |
+| XMB4 | 6.663 | 6.663 | 105.50 | 105.50 | 1.0720 | 1.0720 | yes |
+| XMB5 | 6.663 | 6.663 | 36.62 | 36.62 | 0.9120 | 0.9120 | yes |
+| XMB7 | 4.968 | 4.968 | 30.42 | 30.42 | 1.3096 | 1.3096 | yes |
+| XMB9 | 19.993 | 19.993 | 201.27 | 201.27 | 1.1447 | 1.1447 | yes |
+
+#### ota_fc2
+
+| Point | Figure | Predicted | ota_dc, schematic | ota_dc, extracted |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V, 0.45 V | gain_db (common mode) | 63.69 | 63.35 | 63.36 |
+| tt, 27 C, 1.8 V, 0.45 V | gain_db (+0.6 V) | 62.37 | 61.99 | 62 |
+| tt, 27 C, 1.8 V, 0.45 V | gain_db (-0.6 V) | 62.37 | 61.99 | 62 |
+| tt, 27 C, 1.8 V, 0.45 V | ugf_mhz | 6.895 | 6.253 | 6.142 |
+| tt, 27 C, 1.8 V, 0.45 V | pm_deg | 86.13 | 85.74 | 83.82 |
+| tt, 27 C, 1.8 V, 0.45 V | ota_idd_ua | 40.26 | 40.24 | 40.24 |
+| tt, 27 C, 1.8 V, 0.45 V | cmfb_err_mv | 11 | 11.38 | 11.35 |
+| tt, 27 C, 1.8 V, 0.45 V | noise_uv | 12.11 | 12.7 | 12.71 |
+| fs, 125 C, 1.62 V, 0.45 V | gain_db (common mode) | 62.11 | 61.73 | 61.7 |
+| fs, 125 C, 1.62 V, 0.45 V | gain_db (+0.6 V) | 56.29 | 56.24 | 56.08 |
+| fs, 125 C, 1.62 V, 0.45 V | gain_db (-0.6 V) | 56.29 | 56.24 | 56.08 |
+| fs, 125 C, 1.62 V, 0.45 V | ugf_mhz | 5.851 | 5.352 | 5.178 |
+| fs, 125 C, 1.62 V, 0.45 V | pm_deg | 86.58 | 85.83 | 83.9 |
+| fs, 125 C, 1.62 V, 0.45 V | ota_idd_ua | 40.37 | 40.44 | 40.36 |
+| fs, 125 C, 1.62 V, 0.45 V | cmfb_err_mv | 14.98 | 7.773 | 15.17 |
+| fs, 125 C, 1.62 V, 0.45 V | noise_uv | 13.05 | 13.77 | 13.91 |
+
+Operating point of the netlist at tt, 27 C, 1.8 V, 0.45 V (ngspice .op of the testbench with its servos) against the tool's:
+
+| Device | ID predicted (uA) | ID simulated (uA) | gm predicted (uS) | gm simulated (uS) | VGS predicted (V) | VGS simulated (V) | Within 5 % and 10 mV |
+|---|---|---|---|---|---|---|---|
+| XMINA | 5.388 | 5.378 | 86.82 | 86.68 | 0.4360 | 0.4359 | yes |
+| XMINB | 5.388 | 5.378 | 86.82 | 86.68 | 0.4360 | 0.4359 | yes |
+| XMTAIL | 5.478 | 5.478 | 56.55 | 56.55 | 1.1587 | 1.1587 | yes |
+| XMTC | 5.297 | 5.277 | 57.95 | 57.81 | 1.1233 | 1.1230 | yes |
+| XMSA | 12.644 | 12.633 | 127.87 | 127.68 | 0.7206 | 0.7207 | yes |
+| XMSB | 12.644 | 12.633 | 127.87 | 127.68 | 0.7206 | 0.7207 | yes |
+| XMNCA | 7.256 | 7.255 | 114.90 | 114.91 | 0.7173 | 0.7173 | yes |
+| XMNCB | 7.256 | 7.255 | 114.90 | 114.91 | 0.7173 | 0.7173 | yes |
+| XMPCA | 7.256 | 7.255 | 97.77 | 97.77 | 1.1027 | 1.1027 | yes |
+| XMPCB | 7.256 | 7.255 | 97.77 | 97.77 | 1.1027 | 1.1027 | yes |
+| XMPSA | 7.256 | 7.255 | 73.07 | 73.05 | 1.1587 | 1.1587 | yes |
+| XMPSB | 7.256 | 7.255 | 73.07 | 73.05 | 1.1587 | 1.1587 | yes |
+| XMB1 | 5.000 | 5.000 | 51.42 | 51.41 | 0.7206 | 0.7207 | yes |
+| XMB2 | 4.990 | 4.990 | 51.35 | 51.35 | 0.7206 | 0.7207 | yes |
+| XMB6 | 0.994 | 0.994 | 10.24 | 10.24 | 0.7206 | 0.7207 | yes |
+| XMB8 | 1.997 | 1.997 | 20.55 | 20.55 | 0.7206 | 0.7207 | yes |
+| XMB3 | 4.990 | 4.990 | 51.49 | 51.49 | 1.1587 | 1.1587 | yes |
+| XMB4 | 1.991 | 1.991 | 20.55 | 20.55 | 1.1587 | 1.1587 | yes |
+| XMB5 | 1.991 | 1.991 | 9.61 | 9.61 | 0.9360 | 0.9360 | yes |
+| XMB7 | 0.994 | 0.994 | 5.52 | 5.52 | 1.3042 | 1.3042 | yes |
+| XMB9 | 1.997 | 1.997 | 20.93 | 20.93 | 1.1343 | 1.1343 | yes |
