@@ -318,6 +318,15 @@ def test_judge_holds_the_longest_row(tables):
     assert slack == pytest.approx((ota.MAX_ROW_UM - length) / ota.MAX_ROW_UM)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_cmfb_device_off_at_one_point_fails(order):
+    off = figures_with(point=Point("sf", -40.0, 1.62, 0.6), problems=("the CMFB device is off",))
+    pair = [figures_with(), off] if order == 0 else [off, figures_with()]
+    slack, count, where = ota.slacks_of(SPEC, pair)["cmfb_device_on"]
+    assert slack < 0 and count == 1 and where == off.point.label
+    assert ota.slacks_of(SPEC, [figures_with()])["cmfb_device_on"][0] == 0
+
+
 def test_noise_share_holds_the_sum_of_both_parts():
     spec = replace(SPEC, noise_factor=3.113, noise_uv=9.501, sampled_v2=6.018e-11)
     inside = ota.slacks_of(spec, [figures_with(noise_factor=2.0, noise_uv=10.55)])["noise_share_v2"][0]

@@ -378,7 +378,7 @@ def _fixed(step, start, what):
     raise SizingError(f"{what} did not settle in {SEARCH_STEPS} steps")
 
 
-def solve(plan, point, vod, tables, vcmfb=None):
+def solve(plan, point, vod, tables):
     """Operating point of the OTA at one corner point with the outputs held at 0.9 V +- vod / 2, as ota_dc's
     servos hold them: the input offset and vcmfb are what the servos would find."""
     devices = Devices(tables, point.process, point.temp)
@@ -453,14 +453,13 @@ def solve(plan, point, vod, tables, vcmfb=None):
     tail_total = sides["a"]["pair"] + sides["b"]["pair"]
     fixed = devices.current(s["tail"], vsg3, max(vdd - vt, 0.0))
     controlled = tail_total - fixed
-    if vcmfb is None:
-        if controlled <= 0:
-            op.problems.append(f"the vbp half of the tail carries {fixed * 1e6:.3g} uA, more than the "
-                               f"{tail_total * 1e6:.3g} uA that the sinks leave, so the CMFB device is off")
-            vsg_tc = float(devices.table(s["cmfb"].kind).vgs[1])
-        else:
-            vsg_tc = devices.vgs_for(s["cmfb"], controlled, max(vdd - vt, 0.0), 0.0, f"XMTC at {where}")
-        vcmfb = vdd - vsg_tc
+    if controlled <= 0:
+        op.problems.append(f"the vbp half of the tail carries {fixed * 1e6:.3g} uA, more than the "
+                           f"{tail_total * 1e6:.3g} uA that the sinks leave, so the CMFB device is off")
+        vsg_tc = float(devices.table(s["cmfb"].kind).vgs[1])
+    else:
+        vsg_tc = devices.vgs_for(s["cmfb"], controlled, max(vdd - vt, 0.0), 0.0, f"XMTC at {where}")
+    vcmfb = vdd - vsg_tc
 
     op.nodes = dict(ibias=v1, vbp=vbp, vbpc=vbpc, vbnc=vbnc, vcmref=vcmref, tail=vt, vcmfb=vcmfb,
                     fa=sides["a"]["vf"], fb=sides["b"]["vf"], pa=sides["a"]["vp"], pb=sides["b"]["vp"],
@@ -967,6 +966,7 @@ def slacks_of(spec, figures):
     error, error_at = _most(figures, lambda f: abs(f.cmfb_err_v))
     cap, cap_at = _most(figures, lambda f: f.input_f)
     sink_over, sink_at = _least(figures, lambda f: f.sink_a / f.tail_a)
+    off = [f for f in figures if f.problems]
     limit_cap = PAIR_CAP_SHARE * spec.parasitic_f
     linear, linear_at = _least(figures, lambda f: f.linear_swing_v)
     share = spec.sampled_v2 + (spec.noise_uv * 1e-6) ** 2
@@ -985,6 +985,7 @@ def slacks_of(spec, figures):
         "cmfb_err_v": ((CMFB_ERROR_V - error) / CMFB_ERROR_V, error, error_at),
         "input_f": ((limit_cap - cap) / limit_cap, cap, cap_at),
         "sink_over_tail": (sink_over - 1.05, sink_over, sink_at),
+        "cmfb_device_on": (-len(off) / len(figures), len(off), off[0].point.label if off else ""),
     }
 
 

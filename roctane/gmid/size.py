@@ -188,6 +188,7 @@ LIMIT_TEXT = {
     "input_f": ("input-pair gate capacitance (fF)", "{:.0f}"),
     "sink_over_tail": ("folding-sink current over the whole tail", "{:.3f}"),
     "row_um": ("longest row of the layout (um)", "{:.0f}"),
+    "cmfb_device_on": ("points where the CMFB device is off", "{:.0f}"),
     "noise_share_v2": ("sampled white plus flicker and in-band thermal noise, in band (V^2), reported",
                        "{:.3g}"),
     "excursion_v": ("output range a side with the output branch saturated (mV), reported", "{:.0f}"),
@@ -216,6 +217,8 @@ def limit_text(spec, name):
         return f"at most {ota.PAIR_CAP_SHARE * spec.parasitic_f * 1e15:.0f}"
     if name == "row_um":
         return f"at most {ota.MAX_ROW_UM:g}"
+    if name == "cmfb_device_on":
+        return "none"
     if name == "noise_share_v2":
         return f"the OTA's share, {spec.sampled_v2 + (spec.noise_uv * 1e-6) ** 2:.3g}"
     if name == "excursion_v":

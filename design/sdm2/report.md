@@ -223,6 +223,7 @@ Each folding sink is set to 1.15 times the whole tail, and the pair's gm to 1.1 
 | vcmfb - vcmref, largest (mV) | at most 25 | 13.3 | sf, -40 C, 1.62 V, 0.6 V | yes |
 | input-pair gate capacitance (fF) | at most 400 | 290 | fs, 125 C, 1.62 V, 0.35 V | yes |
 | folding-sink current over the whole tail | above 1.05 | 1.135 | ss, -40 C, 1.62 V, 0.6 V | yes |
+| points where the CMFB device is off | none | 0 |  | yes |
 | longest row of the layout (um) | at most 300 | 245 | the sinks row | yes |
 
 Sizes and the nominal operating point at tt, 27 C, 1.8 V, 0.475 V, with the line of the tables that each device's figures come from (design/luts/):
@@ -297,6 +298,7 @@ Each folding sink is set to 1.15 times the whole tail, and the pair's gm to 1.1 
 | vcmfb - vcmref, largest (mV) | at most 25 | 20.7 | ff, 125 C, 1.98 V, 0.45 V | yes |
 | input-pair gate capacitance (fF) | at most 200 | 193 | fs, 125 C, 1.62 V, 0.45 V | yes |
 | folding-sink current over the whole tail | above 1.05 | 1.142 | sf, -40 C, 1.62 V, 0.45 V | yes |
+| points where the CMFB device is off | none | 0 |  | yes |
 | longest row of the layout (um) | at most 300 | 261 | the vbp row | yes |
 
 Sizes and the nominal operating point at tt, 27 C, 1.8 V, 0.45 V, with the line of the tables that each device's figures come from (design/luts/):
