@@ -87,7 +87,7 @@ apply: $(INSTALLED)
 size-check: luts netlists gds
 	$(PYTHON) -m roctane.gmid.check design/sdm2/target.toml
 
-# time of step three alone on one core, and of a full table sweep on every core
+# time of roctane size from the target on one core, and of a full table sweep on every core
 size-speed: $(INSTALLED)
 	$(PYTHON) -m roctane.gmid.speed
 

@@ -94,7 +94,8 @@ def size_command(args):
     except (size.SizingError, SwitchSizingError, LutError, SpiceError, *ERRORS) as error:
         print(f"error: {args.target}: {error}", file=sys.stderr)
         return 2
-    print(f"wrote {report}, {Path(args.target).with_name('predictions.toml')} and design/luts/slices.toml")
+    listed = Path(args.target).resolve().parent.parent / "luts" / "slices.toml"
+    print(f"wrote {report}, {Path(args.target).with_name('predictions.toml')} and {listed}")
     missed = [cell for cell, _, judged in results if not judged.met] + [row.entry.name for row in sized if row.margin < 0]
     for name in missed:
         print(f"miss: {name}")

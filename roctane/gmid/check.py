@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from layout.netlist import NetlistError, read_sizes

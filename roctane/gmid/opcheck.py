@@ -1,8 +1,7 @@
-import math
 import re
 from dataclasses import dataclass
 
-from roctane.spice import SpiceError, at_corner, run_deck
+from roctane.spice import at_corner, run_deck
 from roctane.bench.deck import set_params, swap_cells
 
 CURRENT_TOLERANCE = 0.05
@@ -137,7 +136,3 @@ def table(rows):
                      f"{row.predicted_gm * 1e6:.2f} | {row.simulated_gm * 1e6:.2f} | {row.predicted_vgs:.4f} | "
                      f"{row.simulated_vgs:.4f} | {'yes' if row.met else 'no'} |")
     return "\n".join(lines)
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)

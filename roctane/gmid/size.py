@@ -1,10 +1,8 @@
 import math
 import tomllib
-from functools import lru_cache
 from pathlib import Path
 
 from roctane.gmid import ota
-from roctane.gmid.grid import LutError, file_name
 from roctane.gmid.ota import ROLES, Plan, Size, SizingError, Spec
 
 # the OTA cell of each integrator, and the schematic that carries its sizes
@@ -80,11 +78,8 @@ def spec_of(record, name, where="record"):
 def table_look(folder):
     from roctane.gmid.table import Table
 
-    @lru_cache(maxsize=None)
-    def load(kind, process, temp):
-        return Table.load(folder, kind, process, temp)
-
-    return ota.quick_tables(load)
+    # Table.load keeps what it read, and quick_tables keeps one fast reader a table
+    return ota.quick_tables(lambda kind, process, temp: Table.load(folder, kind, process, temp))
 
 
 # SIZES BETWEEN `roctane size` AND `roctane apply`
